@@ -1,0 +1,39 @@
+BUILD := build
+COSIM := $(BUILD)/cosim/lofas_dwa_cosim.so
+RTL := rtl/lofas_dwa.sv rtl/lofas_dwa_cosim.v
+
+.PHONY: all cosim unit sim test signoff clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# the logic in d_cosim: a verilated model behind the project's own shim
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
+NGSPICE_COSIM_INCLUDE := /usr/local/share/ngspice/scripts/src
+COSIM_OBJ := $(BUILD)/cosim/obj
+
+$(COSIM): $(RTL) rtl/cosim/lofas_dwa_shim.cpp
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	verilator --cc --build -j 1 -CFLAGS -fPIC -CFLAGS -O2 --Mdir $(COSIM_OBJ) \
+		--top-module lofas_dwa_cosim $(RTL) > $(BUILD)/cosim/verilator.log 2>&1 \
+		|| (cat $(BUILD)/cosim/verilator.log; exit 1)
+	g++ -shared -fPIC -O2 -o $@ rtl/cosim/lofas_dwa_shim.cpp \
+		-I$(COSIM_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
+		-I$(NGSPICE_COSIM_INCLUDE) \
+		$(COSIM_OBJ)/Vlofas_dwa_cosim__ALL.a $(COSIM_OBJ)/libverilated.a -pthread
+
+unit:
+	tclsh tests/all.tcl
+
+sim: cosim
+	signoff sim signoff/lofas.toml modulator --corner typical --at dc_in=0.5,-0.5
+
+signoff: cosim
+	signoff run signoff/lofas.toml
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

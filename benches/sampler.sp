@@ -1,0 +1,145 @@
+lofas sampler: bootstrapped switches into Cs, THD and terminal-pair stress
+
+.include ../cells/lofas_boot.spice
+
+.param vpp=0.85 fin=585937.5
+.param vcm=0.54 vcmi=0.3
+.csparam vdd_value={vdd}
+
+vdd vdd 0 {vdd}
+
+* differential input
+vsinp sinp 0 sin({vcm} {vpp/4} {fin})
+vsinn sinn 0 sin({vcm} {-vpp/4} {fin})
+rsinp sinp inp 50
+rsinn sinn inn 50
+
+* clocks
+vp1 p1src 0 pulse(0 {vdd} 0 200p 200p 22.8n 50n)
+vp1b p1bsrc 0 pulse({vdd} 0 0 200p 200p 22.8n 50n)
+vp1d p1dsrc 0 pulse(0 {vdd} 0 200p 200p 23.5n 50n)
+vp1db p1dbsrc 0 pulse({vdd} 0 0 200p 200p 23.5n 50n)
+vp2 p2src 0 pulse(0 {vdd} 25n 200p 200p 22.8n 50n)
+vp2b p2bsrc 0 pulse({vdd} 0 25n 200p 200p 22.8n 50n)
+rp1 p1src p1 50
+rp1b p1bsrc p1b 50
+rp1d p1dsrc p1d 50
+rp1db p1dbsrc p1db 50
+rp2 p2src p2 50
+rp2b p2bsrc p2b 50
+cp1 p1 0 30f
+cp1b p1b 0 30f
+cp1d p1d 0 30f
+cp1db p1db 0 30f
+cp2 p2 0 30f
+cp2b p2b 0 30f
+
+* switches under test
+xp vdd 0 inp outp p1d p1db lofas_boot
+xn vdd 0 inn outn p1d p1db lofas_boot
+
+* sampling capacitors with their trim
+xcsp1 topp outp cap_cmim w=10u l=10u
+xcsp2 topp outp cap_cmim w=10u l=10u
+xcsp3 topp outp cap_cmim w=10u l=10u
+xcsp4 topp outp cap_cmim w=10u l=10u
+xcsp5 topp outp cap_cmim w=10u l=10u
+xcsp6 topp outp cap_cmim w=10u l=10u
+xcsp7 topp outp cap_cmim w=10u l=10u
+ctrimp topp outp 14f
+xcsn1 topn outn cap_cmim w=10u l=10u
+xcsn2 topn outn cap_cmim w=10u l=10u
+xcsn3 topn outn cap_cmim w=10u l=10u
+xcsn4 topn outn cap_cmim w=10u l=10u
+xcsn5 topn outn cap_cmim w=10u l=10u
+xcsn6 topn outn cap_cmim w=10u l=10u
+xcsn7 topn outn cap_cmim w=10u l=10u
+ctrimn topn outn 14f
+
+* top plates to vcmi, opened on p1 ahead of p1d
+vcmi cmisrc 0 {vcmi}
+rcmi cmisrc cmi 50
+xtopp topp p1 cmi 0 sg13_lv_nmos w=10u l=0.13u
+xtopn topn p1 cmi 0 sg13_lv_nmos w=10u l=0.13u
+
+* bottom plates shorted in p2
+xshortn outp p2 outn 0 sg13_lv_nmos w=4u l=0.13u
+xshortp outp p2b outn vdd sg13_lv_pmos w=8u l=0.13u
+
+.save v(outp) v(outn) v(topp) v(topn) i(vdd)
+.save v(inn) v(inp) v(p1d) v(p1db) v(vdd) v(xn.bottom) v(xn.gate) v(xn.late) v(xn.mid)
+.save v(xn.pgate) v(xn.top) v(xp.bottom) v(xp.gate) v(xp.late) v(xp.mid) v(xp.pgate)
+.save v(xp.top)
+
+.control
+* four periods to settle, then the 512 sample instants in the gap after p1d falls
+tran 50n 25.7745u 224.5n 1n
+
+* terminal pairs of every device in both switches
+define larger(a, b) (a + b + abs(a - b)) / 2
+let worst = 0 * v(vdd)
+let worst = larger(worst, abs(v(xp.gate)-v(outp)))
+let worst = larger(worst, abs(v(xp.gate)-v(inp)))
+let worst = larger(worst, abs(v(inp)-v(outp)))
+let worst = larger(worst, abs(v(xp.bottom)-v(xp.gate)))
+let worst = larger(worst, abs(v(xp.bottom)-v(inp)))
+let worst = larger(worst, abs(v(p1db)))
+let worst = larger(worst, abs(v(xp.bottom)-v(p1db)))
+let worst = larger(worst, abs(v(xp.bottom)))
+let worst = larger(worst, abs(v(xp.late)))
+let worst = larger(worst, abs(v(xp.bottom)-v(xp.late)))
+let worst = larger(worst, abs(v(xp.gate)-v(xp.top)))
+let worst = larger(worst, abs(v(xp.gate)-v(vdd)))
+let worst = larger(worst, abs(v(xp.top)-v(vdd)))
+let worst = larger(worst, abs(v(xp.pgate)-v(xp.top)))
+let worst = larger(worst, abs(v(xp.gate)-v(xp.pgate)))
+let worst = larger(worst, abs(v(xp.bottom)-v(xp.pgate)))
+let worst = larger(worst, abs(v(xp.bottom)-v(p1d)))
+let worst = larger(worst, abs(v(p1d)-v(xp.pgate)))
+let worst = larger(worst, abs(v(p1d)-v(vdd)))
+let worst = larger(worst, abs(v(xp.pgate)-v(vdd)))
+let worst = larger(worst, abs(v(xp.mid)-v(vdd)))
+let worst = larger(worst, abs(v(xp.gate)-v(xp.mid)))
+let worst = larger(worst, abs(v(xp.mid)-v(p1db)))
+let worst = larger(worst, abs(v(xp.mid)))
+let worst = larger(worst, abs(v(p1db)-v(vdd)))
+let worst = larger(worst, abs(v(xn.gate)-v(outn)))
+let worst = larger(worst, abs(v(xn.gate)-v(inn)))
+let worst = larger(worst, abs(v(inn)-v(outn)))
+let worst = larger(worst, abs(v(xn.bottom)-v(xn.gate)))
+let worst = larger(worst, abs(v(xn.bottom)-v(inn)))
+let worst = larger(worst, abs(v(p1db)))
+let worst = larger(worst, abs(v(xn.bottom)-v(p1db)))
+let worst = larger(worst, abs(v(xn.bottom)))
+let worst = larger(worst, abs(v(xn.late)))
+let worst = larger(worst, abs(v(xn.bottom)-v(xn.late)))
+let worst = larger(worst, abs(v(xn.gate)-v(xn.top)))
+let worst = larger(worst, abs(v(xn.gate)-v(vdd)))
+let worst = larger(worst, abs(v(xn.top)-v(vdd)))
+let worst = larger(worst, abs(v(xn.pgate)-v(xn.top)))
+let worst = larger(worst, abs(v(xn.gate)-v(xn.pgate)))
+let worst = larger(worst, abs(v(xn.bottom)-v(xn.pgate)))
+let worst = larger(worst, abs(v(xn.bottom)-v(p1d)))
+let worst = larger(worst, abs(v(p1d)-v(xn.pgate)))
+let worst = larger(worst, abs(v(p1d)-v(vdd)))
+let worst = larger(worst, abs(v(xn.pgate)-v(vdd)))
+let worst = larger(worst, abs(v(xn.mid)-v(vdd)))
+let worst = larger(worst, abs(v(xn.gate)-v(xn.mid)))
+let worst = larger(worst, abs(v(xn.mid)-v(p1db)))
+let worst = larger(worst, abs(v(xn.mid)))
+let worst = larger(worst, abs(v(p1db)-v(vdd)))
+let pair_ratio = vecmax(worst) / vdd_value
+echo "pair_ratio = $&pair_ratio"
+
+let charge = integ(i(vdd))
+let span = time[length(time) - 1] - time[0]
+let boot_power_uw = -charge[length(charge) - 1] / span * vdd_value * 1e6
+echo "boot_power_uw = $&boot_power_uw"
+
+* charge on Cs, p side minus n side
+let sample = (v(outp) - v(topp)) - (v(outn) - v(topn))
+linearize sample
+wrdata sampler_samples.txt sample
+.endc
+
+.end

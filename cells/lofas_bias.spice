@@ -1,0 +1,39 @@
+.subckt lofas_bias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi
+
+* beta multiplier
+* mn2 is four times mn1; their gate-source difference, about 0.11 V at typical,
+* falls on r1 and sets a unit current of 14 uA (8 uA slow, 24 uA fast)
+xmn1 nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmn2 pbias nbias degen vss sg13_lv_nmos w=8u l=1u ng=4
+xr1 degen vss vss rppd w=1u l=31u
+xmp1 nbias pbias vdd vdd sg13_lv_pmos w=6u l=0.4u ng=2
+xmp2 pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.4u ng=2
+
+* start-up
+* a 0.2 uA pull-up holds wake high until mn1 carries current, and ms3 then opens
+xms1 wake vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
+xms2 wake nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xms3 pbias wake nbias vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* cascode gates
+* the drop on r2 and r3 scales with the core current, so it follows the
+* saturation voltage of the cascoded devices over temperature
+xmp4 ncas pbias vdd vdd sg13_lv_pmos w=6u l=0.4u ng=2
+xmn4 ncas ncas nfoot vss sg13_lv_nmos w=7u l=0.8u ng=2
+xr2 nfoot vss vss rppd w=1u l=45u
+xmn5 pcas nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xr3 vdd pfoot vss rppd w=1u l=50u
+xmp5 pcas pcas pfoot vdd sg13_lv_pmos w=4u l=0.5u ng=2
+
+* vcmi a tenth of the way from vrefn to vrefp (0.3 V), 1.5 kohm: the hold
+* capacitors return their injected charge to vcmi each cycle, and at 14 kohm
+* from vdd that lifted vcmi and the summing nodes by 45 mV; the divider
+* also keeps vcmi off the supply
+xr4 vrefp vcmi vss rppd w=1u l=57.7u
+xr5 vcmi vrefn vss rppd w=1u l=6.4u
+xc1 vcmi vss cap_cmim w=40u l=40u
+xc2 vcmi vss cap_cmim w=40u l=40u
+xc3 vcmi vss cap_cmim w=40u l=40u
+xc4 vcmi vss cap_cmim w=40u l=40u
+
+.ends lofas_bias

@@ -1,0 +1,40 @@
+.subckt lofas_ota2 vdd vss inp inn outp outn cmfb nbias ncas pbias pcas
+
+* tail
+* 7 bias units for 90 uA, half of lofas_ota1
+xm0 tail pbias vdd vdd sg13_lv_pmos w=42u l=0.4u ng=7
+
+* input pair
+* wells on the tail to lower the threshold, since the tail has only 0.23 V at slow
+xm1 mirp inp tail tail sg13_lv_pmos w=48u l=0.15u ng=12
+xm2 mirn inn tail tail sg13_lv_pmos w=48u l=0.15u ng=12
+
+* mirror diodes
+* 0.3 um keeps the mirror pole high: the p1 loop crosses near 250 MHz
+xm3 mirp mirp vss vss sg13_lv_nmos w=12u l=0.3u ng=4
+xm4 mirn mirn vss vss sg13_lv_nmos w=12u l=0.3u ng=4
+
+* mirror outputs, ratio 2
+xm5 casp mirp vss vss sg13_lv_nmos w=24u l=0.3u ng=8
+xm6 casn mirn vss vss sg13_lv_nmos w=24u l=0.3u ng=8
+
+* nmos cascodes
+xm7 outp ncas casp vss sg13_lv_nmos w=30u l=0.5u ng=6
+xm8 outn ncas casn vss sg13_lv_nmos w=30u l=0.5u ng=6
+
+* output sources under common-mode control
+* cmfb rising lowers their current and the output common mode
+xm9 loadp cmfb vdd vdd sg13_lv_pmos w=42u l=0.4u ng=7
+xm10 loadn cmfb vdd vdd sg13_lv_pmos w=42u l=0.4u ng=7
+
+* pmos cascodes
+xm11 outp pcas loadp vdd sg13_lv_pmos w=42u l=0.4u ng=7
+xm12 outn pcas loadn vdd sg13_lv_pmos w=42u l=0.4u ng=7
+
+* wire load estimates
+cw1 outp vss 4f
+cw2 outn vss 4f
+cw3 mirp vss 2f
+cw4 mirn vss 2f
+
+.ends lofas_ota2

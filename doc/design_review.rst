@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A preamp with one tail per input pair carries the whole threshold on each pair. At comparator 7 (257 mV) both pairs are fully switched at slow, the gain falls from about 8 to 0.06, a 1% tail mismatch moves comparator 6 by 10 to 47 mV, and comparator 7 never trips.
+     - Replaced by C1's fix: each comparator samples its references on capacitors and puts them in series with y, so every comparator is one ordinary pair at the same operating point.
+     - quantizer at slow, 30 mismatch samples, prints min_preamp_mv beside correct and offset_mv_1 to offset_mv_7
+   * - R2
+     - serious
+     - With every level at 0.54 V, an NMOS input pair has 0.04 to 0.09 V of tail at slow, and a CDS integrator closed on itself puts the inputs at the output common mode.
+     - PMOS input pairs with the summing nodes at vcmi = 0.3 V. The CDS integrator is closed in p1 through the hold capacitor Cp, parked between vcmi and vcm in p2, so the inputs stay at vcmi in both phases. Summing-node switches are NMOS.
+     - int1_step and ota1_loop print sum_node_v and tail_vds at each corner
+   * - R3
+     - moderate
+     - A pointer register that samples th on the comparators' own clock edge races their clock-to-output, and neither the d_cosim bench nor the model can show it.
+     - Comparators latch when p2 falls, the count register loads on ck1's falling edge and the pointer on its rising edge, sel is combinational, and reset makes sel equal th.
+     - modulator (the logic runs in d_cosim with its 5 ns budget); dwa_logic and model_agreement are not built yet
+   * - R4
+     - moderate
+     - A two-NMOS gate discharge stack in the bootstrapped switch sees 1.18 vdd at slow, full scale.
+     - The middle node of the discharge stack is held at vdd while the switch is on.
+     - sampler_stress at every corner, 1.2 Vpp
+   * - R5
+     - moderate
+     - At 55 degrees of margin a two-pole loop needs 11.7 time constants for 0.1%, so OTA1 at 160 MHz misses int1_settling while passing ota1_dm_pm.
+     - OTA1 is designed for at least 70 degrees in its p2 configuration at 160 MHz or more.
+     - int1_settling and ota1_dm_pm at every corner
+   * - R6
+     - serious
+     - At OSR 16 the loop attenuates threshold errors by only about 33 dB near 600 kHz, so a comparator sigma of 3.5 mV gives -72 dBc of in-band products and SNDR near the limit.
+     - Comparator sigma at or under 2 mV, Cu = 150 fF, sampler designed to -82 dB, model tones below 208 kHz and near 600 kHz.
+     - quantizer_decisions; model_sndr and model_sfdr are not built yet
+   * - R7
+     - serious
+     - A separate agreement bench re-running the full modulator takes the sign-off run to about 250 CPU minutes, over CI's limit on 2 cores.
+     - The modulator bench will carry the model's agreement, and CPU caps are set per run and for the whole run. Measured times are in the README.
+     - the whole signoff run in CI, CPU times in the README
+   * - R8
+     - note
+     - The resonator makes the loop's DC gain 0.987, which uses 0.0064 of the 0.03 allowed for the DC mean.
+     - A 14 fF trim on Cs makes b1 = a1 + r g.
+     - main_typical and main_corners
+   * - C1
+     - serious
+     - In the shared-tail preamp only y+ and refp conduct near comparator 7's threshold, so OTA2's output common-mode error goes straight into the threshold (10 mV of common mode moves it by 20 mV), and device offsets double.
+     - Each comparator samples refp_j and refn_j on cap_cmim in p1 and puts them in series with yp and yn in p2, into one differential pair; y's common-mode error moves only the pair's input common mode.
+     - quantizer_cm (the project's own row) over ycm from 0.49 to 0.59 V at every corner
+   * - C2
+     - serious
+     - With 14 driver outputs for 28 switches, each unit resets to one reference in p1, so 7 of 14 units rise by 0.6 V in every p2 and OTA1's inputs drift 0.15 V above vcmi, leaving the PMOS tail 0.08 V at slow.
+     - Separate PMOS and NMOS gate lines (28 of them), and in p1 each unit's two bottom plates are shorted, so they rest at 0.54 V and the summing nodes see no common-mode step. int1_step starts from the clocked steady state.
+     - int1_step prints sum_node_v from the clocked steady state
+   * - C3
+     - moderate
+     - OTA2's feedback factor is 1/4 in p2 and 1/3 in p1 with a lighter load, so its loop crosses over about 20% higher in p1, and OTA1 has a different loop in p1 through the hold capacitor. An AC deck in one switch state misses both.
+     - Both loop benches are run in the p1 and the p2 switch states, each with that phase's feedback and loads, and report the smaller margin.
+     - ota1_loop and ota2_loop print dm_pm_p1_deg and dm_pm_p2_deg and judge the smaller

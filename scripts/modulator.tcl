@@ -1,0 +1,35 @@
+# modulator bench: builds the run deck from the sign-off header and netlist,
+# runs ngspice, and prints mean_error and power_mw
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts meancode.tcl]
+source [file join $root scripts spice.tcl]
+
+set first_cycle 33
+set last_cycle 96
+set parents {lofas_int1 lofas_int2 lofas_quant lofas}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DC_IN} {
+    if {![info exists env($name)]} {
+        puts stderr "modulator: $name is not set"
+        exit 2
+    }
+}
+set dc_in $env(SIGNOFF_DC_IN)
+set run_dir $env(SIGNOFF_DIR)
+
+set cosim [file join $root build cosim lofas_dwa_cosim.so]
+if {![file exists $cosim]} {
+    puts stderr "modulator: $cosim is missing (make cosim)"
+    exit 2
+}
+
+set deck [spice::compose [file join $root benches modulator.sp] $root \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parents [list dc_in $dc_in]]
+set log [spice::run $run_dir $deck modulator]
+
+set codes [meancode::parse $log]
+set mean [meancode::mean $codes $first_cycle $last_cycle]
+puts "mean_out = [format %.5f $mean]"
+puts "mean_error = [format %.5f [expr {abs($mean - $dc_in)}]]"
+puts "power_mw = [spice::figure $log power_mw]"
