@@ -20,7 +20,7 @@ rrn vrn_src vrefn 50
 
 * the bias cell, with its own ammeter
 vbiasmeter vdd vdd_bias 0
-xbias vdd_bias 0 vrefp vrefn nbias ncas pbias pcas vcmi lofas_bias
+xbias vdd_bias 0 vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 
 * loads: both otas, inputs on vcmi and common-mode gates on pbias
 xota1 vdd 0 vcmi vcmi out1p out1n pbias nbias ncas pbias pcas lofas_ota1

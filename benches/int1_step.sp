@@ -1,10 +1,9 @@
-* first integrator, largest dac step (code 0 to 7) from the clocked steady state
+* first integrator, largest dac step (code 7 then code 0) from the clocked steady state
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
 
 .param period = 50n
 .param edge = 200p
-.param cycles = 10
 
 vdd vdd 0 {vdd}
 vrp vrefp_src 0 {vrefp}
@@ -28,34 +27,35 @@ rck2 ck2_src ck2 50
 rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
-* every unit selected on odd cycles, none on even ones, changing in p1
+* every unit selected in even cycles, none in odd ones, changing in p1
 vsel sel_src 0 pulse(0 {vdd} 7n {edge} {edge} {period - edge} {2 * period})
 rsel sel_src sel 2k
 xdrv vdd 0 sel sel sel sel sel sel sel p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 lofas_dacdrv
 
-xbias vdd 0 vrefp vrefn nbias ncas pbias pcas vcmi lofas_bias
+xbias vdd 0 vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 
 * ladder for vcm, as in the core
 xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
-xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b
+xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
 + nbias ncas pbias pcas lofas_int1
 
 * next stage as the load
-xint2 vdd 0 x1p x1n yp yn vcm vcmi p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas lofas_int2
+xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas lofas_int2
 
 .option method=gear
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail) v(vdd)
-tran 0.1n 500n 0 0.2n
+tran 0.1n 1230n 0 0.2n
 
-* the p2 of cycle 9 carries code 7 after a cycle of code 0
-let t_start = 9 * 50n + 27n
+* the summing nodes' common mode takes about 20 cycles to settle, so the
+* step is taken in cycle 23, whose p2 carries code 0 after a cycle of code 7
+let t_start = 23 * 50n + 27n
 let t_end = t_start + 23n
 let x1 = v(x1p) - v(x1n)
 meas tran x1_before find x1 at=$&t_start

@@ -78,7 +78,7 @@ cth4 th4 0 5f
 cth5 th5 0 5f
 cth6 th6 0 5f
 
-.option method=gear reltol=2e-3 trtol=10
+.option method=gear reltol=5e-3 trtol=20
 .control
 set num_threads=1
 save v(code2) v(code1) v(code0) v(vdd) v(vrefp_src) v(vrefn_src) i(vdd) i(vrp) i(vrn)

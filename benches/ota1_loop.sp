@@ -30,10 +30,10 @@ xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u
 .subckt int1 vdd vss p1 p1b p2 p2b boost vcm vrefp vrefn inp inn
 + sump sumn gatep gaten cmnet cmota outp outn
 
-xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi lofas_bias
+xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 vmeter vdd vdd_ota 0
 xota vdd_ota vss gaten gatep outp outn cmota nbias ncas pbias pcas lofas_ota1
-xcmfb vdd vss outp outn cmnet vcm pbias p1 p1b p2 p2b lofas_cmfb1
+xcmfb vdd vss outp outn cmnet vcmo pbias p1 p1b p2 p2b lofas_cmfb1
 
 * sampling capacitor, 7 Cu and a 14 fF trim
 xcsp sump csp cu7
@@ -77,8 +77,8 @@ xhoutp hpb outp p1 p1b vdd vss tg wn=40u wp=80u
 xhoutn hnb outn p1 p1b vdd vss tg wn=40u wp=80u
 xhrstp hpt p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
 xhrstn hnt p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xhrefp hpb vcm p2 p2b vdd vss tg
-xhrefn hnb vcm p2 p2b vdd vss tg
+xhrefp hpb vcmo p2 p2b vdd vss tg
+xhrefn hnb vcmo p2 p2b vdd vss tg
 
 * resonator capacitor, on the summing node in p2
 xcrp crpt crpb cap_cmim w=4.2u l=4.2u
@@ -92,8 +92,8 @@ xcrsamplep crpb vcm p1 p1b vdd vss tg wn=1u wp=2u
 xcrsamplen crnb vcm p1 p1b vdd vss tg wn=1u wp=2u
 
 * x1 node and the second integrator input, whose summing node is a virtual ground at vcmi
-xx1p outp x1p p2 p2b vdd vss tg wn=10u wp=20u
-xx1n outn x1n p2 p2b vdd vss tg wn=10u wp=20u
+xx1p outp x1p p2 p2b vdd vss tg wn=40u wp=80u
+xx1n outn x1n p2 p2b vdd vss tg wn=40u wp=80u
 xcxp x1p vss cap_cmim w=16.3u l=16.3u
 xcxn x1n vss cap_cmim w=16.3u l=16.3u
 xckp x1p vcmi cap_cmim w=16.3u l=16.3u
@@ -115,12 +115,12 @@ rhpt hpt vcmi 1g
 rhnt hnt vcmi 1g
 rcrp crpb vcm 1g
 rcrn crnb vcm 1g
-rx1p x1p vcm 1g
-rx1n x1n vcm 1g
+rx1p x1p vcmo 1g
+rx1n x1n vcmo 1g
 
 * dc-only stand-in for the charge that the refresh capacitors hold,
-* cmfb = out_cm - vcm + pbias, through 10 Mohm so it is gone above 50 kHz
-bcmdc cmdc vss v = 0.5 * (v(outp) + v(outn)) - v(vcm) + v(pbias)
+* cmfb = out_cm - vcmo + pbias, through 10 Mohm so it is gone above 50 kHz
+bcmdc cmdc vss v = 0.5 * (v(outp) + v(outn)) - v(vcmo) + v(pbias)
 rcmdc cmdc cmnet 10meg
 
 .ends int1

@@ -26,7 +26,7 @@ rg gate bias 1g
 .subckt int2 vdd vss p1 p1b p2 p2b vcm vrefp vrefn x1srcp x1srcn
 + sump sumn gatep gaten cmnet cmota outp outn
 
-xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi lofas_bias
+xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 vmeter vdd vdd_ota 0
 xota vdd_ota vss gaten gatep outp outn cmota nbias ncas pbias pcas lofas_ota2
 xcmfb vdd vss outp outn cmnet vcm pbias p1 p1b p2 p2b lofas_cmfb2
@@ -97,7 +97,8 @@ rvcmp vrefp vcm 7k
 rvcmn vcm vrefn 7k
 
 * the first integrator's output in p2, as a 50 ohm source at the common mode
-vx1 vx1_src 0 {vcm_level}
+* x1 rests at the first integrator's output common mode
+vx1 vx1_src 0 0.5
 rx1p vx1_src x1srcp 50
 rx1n vx1_src x1srcn 50
 

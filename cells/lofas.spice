@@ -2,14 +2,14 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6
 
 xclk vdd vss ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
-xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi lofas_bias
+xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 
-xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b
+xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
 + nbias ncas pbias pcas lofas_int1
 
-xint2 vdd vss x1p x1n yp yn vcm vcmi p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas lofas_int2
+xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas lofas_int2
 
 xquant vdd vss yp yn vrefp vrefn vrefp p1 p1b p1d p1db p2 p2b th0 th1 th2 th3 th4 th5 th6 vcm
 + lofas_quant

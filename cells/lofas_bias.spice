@@ -1,4 +1,4 @@
-.subckt lofas_bias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi
+.subckt lofas_bias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo
 
 * beta multiplier
 * mn2 is four times mn1; their gate-source difference, about 0.11 V at typical,
@@ -25,12 +25,18 @@ xmn5 pcas nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xr3 vdd pfoot vss rppd w=1u l=50u
 xmp5 pcas pcas pfoot vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
-* vcmi a tenth of the way from vrefn to vrefp (0.3 V), 1.5 kohm: the hold
-* capacitors return their injected charge to vcmi each cycle, and at 14 kohm
-* from vdd that lifted vcmi and the summing nodes by 45 mV; the divider
-* also keeps vcmi off the supply
+* vcmi 23 mV above vrefn, 0.56 kohm, from the references so it stays off
+* the supply: the hold capacitors' switch charge sets the summing nodes 30
+* to 90 mV above vcmi, so this puts them near 0.3 V at every corner
 xr4 vrefp vcmi vss rppd w=1u l=57.7u
-xr5 vcmi vrefn vss rppd w=1u l=6.4u
+xr5 vcmi vrefn vss rppd w=1u l=2u
+
+* vcmo, the first integrator's output common mode, 0.5 V from the references:
+* at 0.54 V and slow the transmission gates at x1 reach 20 kohm on the high
+* side, so x1 is kept lower, where the nmos still conducts
+xr6 vrefp vcmo vss rppd w=1u l=43.6u
+xr7 vcmo vrefn vss rppd w=1u l=33.3u
+xc5 vcmo vss cap_cmim w=36.5u l=36.5u
 xc1 vcmi vss cap_cmim w=40u l=40u
 xc2 vcmi vss cap_cmim w=40u l=40u
 xc3 vcmi vss cap_cmim w=40u l=40u

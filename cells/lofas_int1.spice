@@ -1,4 +1,4 @@
-.subckt lofas_int1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b
+.subckt lofas_int1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6
 + dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6
@@ -7,7 +7,7 @@
 
 * amplifier and common-mode loop
 xota vdd vss sumn sump outp outn cmfb nbias ncas pbias pcas lofas_ota1
-xcmfb vdd vss outp outn cmfb vcm pbias p1 p1b p2 p2b lofas_cmfb1
+xcmfb vdd vss outp outn cmfb vcmo pbias p1 p1b p2 p2b lofas_cmfb1
 
 * input sampling on p1d; cs top plates stay on the summing nodes, so the
 * phase-1 level of each node, offset included, is stored on cs (cds)
@@ -45,8 +45,8 @@ xcfn sumn cfbn cap_cmim w=20u l=70u
 xcfswn cfbn outn p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
 
 * phase-1 hold: cp closes the amplifier in p1 with its inputs at vcmi;
-* in p2 it is parked between vcmi and vcm, off the amplifier, its output
-* plates shorted so their differential charge stays off vcm
+* in p2 it is parked between vcmi and vcmo, off the amplifier, its output
+* plates shorted so their differential charge stays off vcmo
 xcpp cpsp cpop cap_cmim w=20u l=70u
 xmcpsp cpsp p1 sump vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvp cpsp p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
@@ -56,13 +56,15 @@ xmcpsn cpsn p1 sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvn cpsn p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
 xcpon cpon outn p1 p1b vdd vss lofas_int1_tg wn=40u wp=80u
 xcpshort cpop cpon p2 p2b vdd vss lofas_int1_tg wn=4u wp=8u
-xcpcm cpop vcm p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
+xcpcm cpop vcmo p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
 
 * output hold: x1 follows the amplifier in p2 and rests on cx in p1,
-* because the amplifier output moves while it carries the cds charge
-xsxp outp x1p p2 p2b vdd vss lofas_int1_tg wn=10u wp=20u
+* because the amplifier output moves while it carries the cds charge;
+* 40/80 um, since a 10/20 um gate is 5 kohm at slow and x1 then took 22 ns
+* to settle on cx and ck
+xsxp outp x1p p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
 xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xsxn outn x1n p2 p2b vdd vss lofas_int1_tg wn=10u wp=20u
+xsxn outn x1n p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
 xcxn x1n vss cap_cmim w=16.3u l=16.3u
 
 * resonator: cr = 27 fF, fed from the opposite side of y for -r y

@@ -1,4 +1,4 @@
-.subckt lofas_int2 vdd vss x1p x1n yp yn vcm vcmi p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
+.subckt lofas_int2 vdd vss x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
 
 * amplifier and common-mode loop
 xota vdd vss s2n s2p yp yn cmfb nbias ncas pbias pcas lofas_ota2
@@ -19,8 +19,8 @@ xmc2vn c2tn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmc2sp c2tp p2 s2p vss sg13_lv_nmos w=2u l=0.13u
 xmc2sn c2tn p2 s2n vss sg13_lv_nmos w=2u l=0.13u
 xc2short c2bp c2bn p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
-* common-mode tie: the summing nodes have no other reference
-xc2cm c2bp vcm p2 p2b vdd vss lofas_int1_tg wn=0.5u wp=1u
+* common-mode tie at x1's level: the summing nodes have no other reference
+xc2cm c2bp vcmo p2 p2b vdd vss lofas_int1_tg wn=0.5u wp=1u
 
 * feed-forward ck = 400 fF, crossed for +k (x1[n+1] - x1[n])
 xckp x1n s2p cap_cmim w=16.3u l=16.3u

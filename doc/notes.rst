@@ -1,0 +1,105 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the design. Figures name the bench and corner that showed them.
+
+Integrators
+-----------
+
+First integrator output not held in p1
+  Cause: with correlated double sampling the summing nodes stay on the amplifier in p1, so the charge of Cs and of the DAC reset flows into the phase-1 feedback capacitor Cp and the amplifier output moves by up to 0.15 V a side (int1_step, typical). C2 samples x1 in p1 and Ck couples x1 into the second integrator, so both saw the excursion. Found in the loop analysis before the first run.
+  Fix: a transmission gate between the amplifier and the x1 node, closed in p2 only, and a 400 fF hold capacitor Cx on x1. C2 shares its charge with Cx and Ck when it samples, so it is 267 fF rather than CF2 to keep c2 = 1. A behavioural run of the loop equations with this sharing gave 66.5 to 66.9 dB SQNR against 67.0 dB without it.
+
+Summing nodes drifted above vcmi in p2
+  Cause: with Cs's bottom plates only shorted to each other in p2, nothing set the summing nodes' common mode in p2, so it integrated switch charge and sat 0.17 V above vcmi (int1_step, typical). The second integrator had the same fault through C2.
+  Fix: a small gate ties the shorted bottom plates to vcm in p2, in both integrators. The short still carries the differential charge.
+
+vcmi pulled up by the hold capacitors
+  Cause: Cp's summing-node plates return their injected charge to vcmi every p2. At 14 kohm from a divider on vdd this lifted vcmi, and with it the summing nodes, by 45 mV (int1_step, typical).
+  Fix: vcmi now comes from a 0.56 kohm rppd divider on the references, which also keeps it off the supply.
+
+Summing nodes above vcmi at slow
+  Cause: the switch charge on the hold capacitor Cp sets the summing nodes 30 to 90 mV above vcmi (most at slow), and int1_step's first cut measured after only 10 cycles, before the common mode had settled (0.389 V at cycle 10 and 0.354 V at cycle 30, slow, with vcmi at 0.3 V). The input tail was left 0.19 V, and the integrator settled in 22.8 ns against 20.
+  Fix: vcmi is set 23 mV above vrefn (0.263 V), which put the summing nodes at 0.316 V at slow after 30 cycles, and int1_step measures in cycle 23.
+
+vcm disturbed by the hold capacitors
+  Cause: Cp's output plates were connected to vcm one by one in p2, so their differential charge flowed through the ladder's mid tap, which dipped by 30 mV at each p2 (int1_step, typical).
+  Fix: the two output plates are shorted in p2 and tied to vcm by one small gate, and vcm has 0.9 pF of local decoupling.
+
+Amplifiers and bias
+-------------------
+
+OTA1 gain 43.7 dB and a mirror ratio of 1.57
+  Cause: the mirror output device (8/0.2 um) sat at the edge of saturation.
+  Fix: a wider, 0.6 um long mirror and 0.8 um NMOS cascodes.
+
+OTA1 phase-1 margin 43 degrees at slow
+  Cause: mid-rail transmission gates are 2.5 to 5 kohm at slow, and the gate at Cp's output plate put a pole near 60 MHz.
+  Fix: 40/80 um gates on the outputs of CF1 and Cp.
+
+Doublet in OTA1's p2 loop at slow
+  Cause: the 4/8 um gate shorting Cs's bottom plates was several kohm at slow.
+  Fix: 20/40 um for that short and 4/8 um per unit for the DAC shorts in p1.
+
+OTA1 gain 42.7 dB at fast
+  Cause: the NMOS cascode was in triode, because the cascode-bias drop grows 1.7 times with the constant-gm current.
+  Fix: a shorter drop resistor, with the ncas diode at the cascode's current density.
+
+OTA2 phase-1 margin 46 degrees at fast
+  Cause: the light p1 load pushes its crossover to about 300 MHz.
+  Fix: 0.3 um mirror and 0.5 um cascode.
+
+Bias power 104 uW
+  Fix: the vcmi divider current was cut (it has since moved to the references).
+
+Loop benches settled at the wrong DC levels
+  Cause: junction leakage through 1 Gohm DC paths moved the summing nodes to 0.44 V and the output common mode to 0.42 V.
+  Fix: 10 Mohm DC paths, whose poles stay below 5 kHz.
+
+Quantizer
+---------
+
+Preamp pair in triode at slow
+  Cause: with the gates at vb = 0.84 V, a cascode biased from vdd left the pair 45 mV of drain-source voltage.
+  Fix: no cascode, and input capacitors of 294 fF instead of 198 fF to keep the attenuation near 0.66.
+
+Reference switches too slow at mid-supply
+  Cause: at slow a transmission gate is about 170 kohm um near 0.54 V, and 1 to 2 um gates did not settle within 20 ns.
+  Fix: 20 um tap gates, 6 um input gates and a 4 um PMOS on the vb gate.
+
+Ladder taps not recovered within p1
+  Cause: with 2 kohm segments and 294 fF input capacitors the threshold error grew with the threshold (about 0.5 mV at comparator 5).
+  Fix: 1.4 kohm segments.
+
+Sampler
+-------
+
+Cascode stress at turn-off
+  Cause: when p1db rose, the discharge stack's middle node fell while the gate was still at 1.6 V, so the cascode saw 1.04 to 1.07 vdd.
+  Fix: a weak lower device, 75 fF on the middle node and a wider cascode.
+
+Bottom plate below ground at turn-on
+  Cause: the floating bottom plate supplied the gate charge and dipped to -0.36 V.
+  Fix: a pull-down held for 0.2 ns after p1d rises, through an rppd delay. It now dips 4 mV at slow.
+
+Pass-device gate kicked above vdd by p1d
+  Cause: p1d couples into the pass device's gate through its own driver while the bottom plate is at ground (46 mV at slow).
+  Fix: 75 fF on that gate and narrower start and release devices. The remaining 4 mV still leave sampler_stress at 1.0039, which is listed as unmet.
+
+THD sensitive to the discharge device length
+  Cause not found: a 0.25 um lower discharge device gave -81 dB at fast, and 0.5 um gives -82 dB at typical. Every corner is rechecked after a change to that device.
+
+Modulator bench
+---------------
+
+Operating point never converged
+  Cause: the clocked core has no operating point, and gmin stepping ran for 10 minutes without an answer.
+  Fix: the run starts with uic and the supply ramps from zero in 10 ns, which also exercises the bias start-up.
+
+Run time of 40 CPU minutes at typical
+  Cause: default tolerances with a 0.5 ns TMAX and about 750 devices, 150 of them rppd bodies.
+  Fix: gear integration with reltol 5e-3 and trtol 20 and a 1 ns TMAX (the first 500 ns took 85 CPU seconds, against 246 with the defaults on the earlier netlist, and gave the same codes as reltol 2e-3), single rppd bodies in the comparators and the ladder, and DAC drivers with inverters in place of two NOR gates.
+
+Loop stuck at code 3
+  Cause: the logic in d_cosim stopped seeing changes on its inputs, so sel froze and the integrators saturated. The inputs reached the logic again only when their digital nodes had a second receiver. The cause inside ngspice was not found. Separately, the stock vlnggen shim frees its Verilator context at the end of setup and runs the model on a dangling context.
+  Fix: a bridge that records the logic's inputs as a second receiver, and the project's own shim, which keeps the context for the model's lifetime.
