@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - R2
      - serious
      - With every level at 0.54 V, an NMOS input pair has 0.04 to 0.09 V of tail at slow, and a CDS integrator closed on itself puts the inputs at the output common mode.
-     - PMOS input pairs with the summing nodes at vcmi = 0.3 V. The CDS integrator is closed in p1 through the hold capacitor Cp, parked between vcmi and vcm in p2, so the inputs stay at vcmi in both phases. Summing-node switches are NMOS.
+     - PMOS input pairs with the summing nodes near 0.3 V. The CDS integrator is closed in p1 through the hold capacitor Cp, parked between vcmi and vcmo in p2, so the inputs stay at the same level in both phases. Summing-node switches are NMOS. Switch charge on Cp sets the nodes 30 to 90 mV above vcmi, so vcmi is 0.263 V, from the references.
      - int1_step and ota1_loop print sum_node_v and tail_vds at each corner
    * - R3
      - moderate

@@ -103,3 +103,14 @@ Run time of 40 CPU minutes at typical
 Loop stuck at code 3
   Cause: the logic in d_cosim stopped seeing changes on its inputs, so sel froze and the integrators saturated. The inputs reached the logic again only when their digital nodes had a second receiver. The cause inside ngspice was not found. Separately, the stock vlnggen shim frees its Verilator context at the end of setup and runs the model on a dangling context.
   Fix: a bridge that records the logic's inputs as a second receiver, and the project's own shim, which keeps the context for the model's lifetime.
+
+First integrator settles in 21.3 ns at slow (unmet)
+  int1_step measures the x1 error against its value at the end of p2. At slow the error passes zero at 14 ns, overshoots by 1 mV (0.35% of the 0.29 V step) and decays with a time constant of 3 to 4 ns, so the last 0.1% crossing comes at 21 ns against 20. Typical (13.9 ns) and fast (8.2 ns) meet the row. Five attempts are recorded, all at slow:
+
+  1. First cut, measured after 10 cycles: 22.8 ns, with the summing nodes at 0.389 V and 0.19 V on the input tail.
+  2. vcmi lowered to 0.263 V and the step measured in cycle 23: 22.5 ns, with 0.25 V on the tail.
+  3. The x1 gate widened from 10/20 to 40/80 um (a 10/20 um gate is about 5 kohm near 0.6 V at slow): 21.3 ns.
+  4. x1's common mode moved from 0.54 to 0.5 V (vcmo), because a 40/80 um transmission gate measured 0.65 kohm at 0.55 V but 21 kohm at 0.65 V at slow: 21.4 ns.
+  5. vcmo decoupling raised from 2 to 9.6 pF, to rule out the references: vcmo moved 6 mV over the window and vcmi and vcm less than 1 mV, and the time stayed at 21.4 ns, so the change was taken out again.
+
+  The tail comes with a 3 to 5 mV common-mode drift of the summing nodes and both x1 sides during p2, so a common-mode to differential conversion through the unequal resistance of the two x1 gates (one side near 0.62 V, the other near 0.40 V) is the likely cause, with the current mirror's pole-zero doublet as the other candidate. Neither was confirmed. Bootstrapped switches at the integrator outputs, as in the reference design's integrators, are the next step.
