@@ -71,6 +71,10 @@ Ladder taps not recovered within p1
   Cause: with 2 kohm segments and 294 fF input capacitors the threshold error grew with the threshold (about 0.5 mV at comparator 5).
   Fix: 1.4 kohm segments.
 
+Latch operating point lost in two mismatch draws
+  Cause: in samples 19 and 25 of the 30-sample run at slow, ngspice found no operating point for the latches ("timestep too small"), so those runs gave no value.
+  Fix: the quantizer bench ramps the supply from zero in 5 ns and starts with uic, inside its first warm-up cycle. Both samples then gave 14 correct decisions.
+
 Sampler
 -------
 
@@ -84,7 +88,16 @@ Bottom plate below ground at turn-on
 
 Pass-device gate kicked above vdd by p1d
   Cause: p1d couples into the pass device's gate through its own driver while the bottom plate is at ground (46 mV at slow).
-  Fix: 75 fF on that gate and narrower start and release devices. The remaining 4 mV still leave sampler_stress at 1.0039, which is listed as unmet.
+  Fix: 75 fF on that gate and narrower start and release devices. The remaining 4 mV still leave sampler_stress unmet.
+
+sampler_stress above 1.0 (unmet)
+  Three attempts are recorded (pair_ratio at typical, slow and fast for 1.2 Vpp, THD at 0.85 Vpp):
+
+  1. First cut: 1.0217, 1.0471, 1.0218; THD -99.8, -91.1, -93.2 dB.
+  2. 75 fF on the pass-device gate, 0.5 um start and release devices, a stronger and longer bottom-plate hold, a 0.5/0.25 um lower discharge device: 1.0030, 1.0039, 1.0022; THD -100.0, -100.0, -81.3 dB.
+  3. As attempt 2 with a 0.5 um long lower discharge device, to win back THD at fast: 1.0030, 1.0039, 1.0022; THD -82.4, -86.3, -102.3 dB. The cell is left here.
+
+  What remains are millivolt excursions on nodes that sit exactly at a rail in normal operation (the pass-device gate 4 mV above vdd at turn-on, the discharge stack's middle node 3 mV above vdd at turn-off, the bottom plate 4 mV below ground), and the clock inputs themselves leave the rails by 0.0002 vdd, so margin below 1.0 was not reached with this topology.
 
 THD sensitive to the discharge device length
   Cause not found: a 0.25 um lower discharge device gave -81 dB at fast, and 0.5 um gives -82 dB at typical. Every corner is rechecked after a change to that device.
