@@ -18,8 +18,9 @@ lofas quantizer: each comparator 15 mV above and below its threshold
 .param u12={2*lsb+0.015} u13={-2*lsb-0.015}
 .param u14={3*lsb+0.015} u15={-3*lsb-0.015}
 
-* the supply ramps from zero and the run starts with uic: with some mismatch
-* draws at slow the latches' operating point did not converge
+* the supply ramps from zero and the run starts with uic and gear: with some
+* mismatch draws at slow the latches found no operating point, and with uic
+* alone one draw stopped on a too small timestep during the ramp
 vdd vdd 0 pwl(0 0 5n {vdd})
 
 * references through 50 ohm; vb is vrefp
@@ -82,6 +83,7 @@ cth5 th5 0 5f
 cth6 th6 0 5f
 
 .control
+.option method=gear
 tran 0.1n 848n 0 2n uic
 
 let a1 = v(xq.xc1.op) - v(xq.xc1.on)

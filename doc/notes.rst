@@ -73,7 +73,7 @@ Ladder taps not recovered within p1
 
 Latch operating point lost in two mismatch draws
   Cause: in samples 19 and 25 of the 30-sample run at slow, ngspice found no operating point for the latches ("timestep too small"), so those runs gave no value.
-  Fix: the quantizer bench ramps the supply from zero in 5 ns and starts with uic, inside its first warm-up cycle. Both samples then gave 14 correct decisions.
+  Fix: the quantizer bench ramps the supply from zero in 5 ns and starts with uic, inside its first warm-up cycle. Both samples then gave 14 correct decisions, but in the next whole run sample 14 stopped on a too small timestep during the ramp. With gear integration added, all 30 samples and the six common-mode runs completed, each with 14 correct decisions (rerun of that run's decks).
 
 Sampler
 -------

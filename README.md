@@ -42,7 +42,37 @@ with a1 = 0.5, b1 = 0.5065, r = 0.0129, c2 = 1, k = 2 and g = 0.5. The first int
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with estimated wire loads. RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), with estimated wire loads, and comes from `make test` on a clean clone of the commit named under the table, which ran `signoff run signoff/lofas.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) corners.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0 / 0.0045 | 0 / 0.0045 | 0 / 0 | met |
+| power (mW) | at most 2.5, typical only | 1.338 | 0.718 | 2.459 | met |
+| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 69.6 | 75.4 | 64.2 | met |
+| ota1_cm_pm (deg) | at least 45 | 81.1 | 82.9 | 84.9 | met |
+| ota2_dm_pm (deg), smaller of p1 and p2 | at least 55 | 78.1 | 73.5 | 72.9 | met |
+| ota2_cm_pm (deg) | at least 45 | 78.6 | 82.8 | 83.1 | met |
+| int1_settling (ns) | at most 20 | 13.9 | 21.4 | 8.2 | unmet at slow, pending |
+| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 150 / 0 | 251 / 725 | 101 / 0 | met |
+| sampler_thd (dB), 0.85 Vpp | at most -76 | -82.4 | -86.3 | -102.3 | met |
+| sampler_stress, 1.2 Vpp | at most 1.0 | 1.0030 | 1.0039 | 1.0022 | unmet, pending |
+| quantizer_decisions, 30 mismatch samples | at least 14, slow only | | QUANT_MC | | QUANT_STATUS |
+| quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | met |
+
+The power column at slow and fast is printed by the same runs and is not judged there. The summing nodes of the first integrator sit at 0.292, 0.326 and 0.277 V (typical, slow, fast) with 0.48, 0.25 and 0.70 V across the input tail (int1_step, after 23 cycles). The model rows (model_sndr, model_sfdr, model_agreement, dwa_tones) and the logic and flow rows are not built yet.
+
+Run times of that run, with eight runs at a time on eight cores, from the run folders' file times (wall-clock minutes, an estimate of CPU minutes):
+
+| Bench | Runs | Longest run (min) | All runs (min) |
+|---|---|---|---|
+| modulator | 6 | 15.0 | 88.5 |
+| quantizer | 36 | QMAX | QTOTAL |
+| sampler | 6 | 2.5 | 14.6 |
+| int1_step | 3 | 5.0 | 14.1 |
+| bias_start | 6 | 0.2 | 0.8 |
+| ota1_loop, ota2_loop | 6 | 0.1 | 0.5 |
+
+A modulator run takes 15 minutes against a goal of 10, and int1_step 5 against 2, because it runs 23 cycles to reach the clocked steady state.
 
 ## Use
 
