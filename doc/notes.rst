@@ -75,6 +75,9 @@ Latch operating point lost in two mismatch draws
   Cause: in samples 19 and 25 of the 30-sample run at slow, ngspice found no operating point for the latches ("timestep too small"), so those runs gave no value.
   Fix: the quantizer bench ramps the supply from zero in 5 ns and starts with uic, inside its first warm-up cycle. Both samples then gave 14 correct decisions, but in the next whole run sample 14 stopped on a too small timestep during the ramp. With gear integration added, all 30 samples and the six common-mode runs completed, each with 14 correct decisions (rerun of that run's decks).
 
+Comparator offset above its budget (open)
+  The 30-sample run at slow estimates each comparator's offset from its preamp outputs at +-15 mV. The sigma over the samples is 1.35 to 2.44 mV by comparator, against the 2 mV that keeps the offsets' in-band harmonics near -76 dBc, and the latch's own offset is not in that estimate. Most of it is the pair (1.23 mV) divided by the 0.66 attenuation of the input capacitors. Every decision at 15 mV is still correct. Lower vb with a cascode on the pair, or larger input capacitors, are the candidates; the model rows will show whether it matters.
+
 Sampler
 -------
 

@@ -42,7 +42,7 @@ with a1 = 0.5, b1 = 0.5065, r = 0.0129, c2 = 1, k = 2 and g = 0.5. The first int
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with estimated wire loads, and comes from `make test` on a clean clone of the commit named under the table, which ran `signoff run signoff/lofas.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) corners.
+Every figure below is from the schematic (no block is drawn yet), with estimated wire loads, and comes from `make test` on a clean clone of commit 2f52422 (2026-12-19), which ran `signoff run signoff/lofas.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) corners.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below is from the schematic (no block is drawn yet), with estimated
 | bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 150 / 0 | 251 / 725 | 101 / 0 | met |
 | sampler_thd (dB), 0.85 Vpp | at most -76 | -82.4 | -86.3 | -102.3 | met |
 | sampler_stress, 1.2 Vpp | at most 1.0 | 1.0030 | 1.0039 | 1.0022 | unmet, pending |
-| quantizer_decisions, 30 mismatch samples | at least 14, slow only | | QUANT_MC | | QUANT_STATUS |
+| quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | met |
 
 The power column at slow and fast is printed by the same runs and is not judged there. The summing nodes of the first integrator sit at 0.292, 0.326 and 0.277 V (typical, slow, fast) with 0.48, 0.25 and 0.70 V across the input tail (int1_step, after 23 cycles). The model rows (model_sndr, model_sfdr, model_agreement, dwa_tones) and the logic and flow rows are not built yet.
@@ -65,14 +65,16 @@ Run times of that run, with eight runs at a time on eight cores, from the run fo
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| modulator | 6 | 15.0 | 88.5 |
-| quantizer | 36 | QMAX | QTOTAL |
-| sampler | 6 | 2.5 | 14.6 |
-| int1_step | 3 | 5.0 | 14.1 |
-| bias_start | 6 | 0.2 | 0.8 |
-| ota1_loop, ota2_loop | 6 | 0.1 | 0.5 |
+| modulator | 6 | 13.4 | 79.3 |
+| quantizer | 36 | 1.0 | 29.1 |
+| sampler | 6 | 2.2 | 12.5 |
+| int1_step | 3 | 4.5 | 12.9 |
+| bias_start | 6 | 0.2 | 0.9 |
+| ota1_loop, ota2_loop | 6 | 0.1 | 0.3 |
 
-A modulator run takes 15 minutes against a goal of 10, and int1_step 5 against 2, because it runs 23 cycles to reach the clocked steady state.
+The runs add up to 135 minutes, and the spec check took 17 minutes of wall time. A modulator run takes 13.4 minutes against a goal of 10, and int1_step 4.5 against 2, because it runs 23 cycles to reach the clocked steady state.
+
+In the 30 mismatch samples the smallest preamp output at 15 mV was 46.9 to 68.8 mV, and the largest comparator offset of a sample, estimated from the preamp outputs at +-15 mV, was 1.7 to 5.9 mV. The offset sigma of single comparators, from the same estimate, reaches 2.4 mV against the 2 mV that the in-band harmonics budget assumes, which the model rows will have to show.
 
 ## Use
 
