@@ -10,10 +10,11 @@ cosim: $(COSIM)
 
 # the logic in d_cosim: a verilated model behind the project's own shim
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
-NGSPICE_COSIM_INCLUDE := /usr/local/share/ngspice/scripts/src
+NGSPICE_COSIM_INCLUDE := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 COSIM_OBJ := $(BUILD)/cosim/obj
 
 $(COSIM): $(RTL) rtl/cosim/lofas_dwa_shim.cpp
+	test -f $(NGSPICE_COSIM_INCLUDE)/ngspice/cosim.h || (echo "no ngspice cosim.h under $(NGSPICE_COSIM_INCLUDE)"; exit 1)
 	rm -rf $(BUILD)/cosim
 	mkdir -p $(BUILD)/cosim
 	verilator --cc --build -j 1 -CFLAGS -fPIC -CFLAGS -O2 --Mdir $(COSIM_OBJ) \
