@@ -2,9 +2,9 @@ BUILD := build
 COSIM := $(BUILD)/cosim/lofas_dwa_cosim.so
 RTL := rtl/lofas_dwa.sv rtl/lofas_dwa_cosim.v
 
-.PHONY: all cosim unit sim test signoff clean
+.PHONY: all cosim layout unit sim test signoff clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -24,6 +24,20 @@ $(COSIM): $(RTL) rtl/cosim/lofas_dwa_shim.cpp
 		-I$(COSIM_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
 		-I$(NGSPICE_COSIM_INCLUDE) \
 		$(COSIM_OBJ)/Vlofas_dwa_cosim__ALL.a $(COSIM_OBJ)/libverilated.a -pthread
+
+# drawn leaves: one magic script each, run in its own work folder
+LEAVES := lofas_ota1 lofas_cmfb1 lofas_boot lofas_dac
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/gds/$*.work $@
+	mkdir -p $(BUILD)/gds/$*.work
+	cd $(BUILD)/gds/$*.work && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/$*.tcl) < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	test -s $@ || (cat $(BUILD)/gds/$*.work/magic.log; echo "no gds written for $*"; exit 1)
 
 unit:
 	tclsh tests/all.tcl

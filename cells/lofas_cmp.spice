@@ -3,14 +3,14 @@
 * reference sampling, bottom plate: the gate side opens on p1, the tap side on p1d.
 * A transmission gate is slowest near 0.54 V at slow (about 170 kohm um), so the tap
 * and input switches are wide. vb is vrefp (0.84 V), which the PMOS half passes.
-xsrp refp xp p1d p1db vdd vss lofas_cmp_tgate wn=20u wp=20u
-xsrn refn xn p1d p1db vdd vss lofas_cmp_tgate wn=20u wp=20u
-xsgp vb gp p1 p1b vdd vss lofas_cmp_tgate wn=1u wp=4u
-xsgn vb gn p1 p1b vdd vss lofas_cmp_tgate wn=1u wp=4u
+xsrp refp xp p1d p1db vdd vss lofas_tgate wn=20u wp=20u
+xsrn refn xn p1d p1db vdd vss lofas_tgate wn=20u wp=20u
+xsgp vb gp p1 p1b vdd vss lofas_tgate wn=1u wp=4u
+xsgn vb gn p1 p1b vdd vss lofas_tgate wn=1u wp=4u
 
 * input in p2
-xsyp inp xp p2 p2b vdd vss lofas_cmp_tgate wn=6u wp=6u
-xsyn inn xn p2 p2b vdd vss lofas_cmp_tgate wn=6u wp=6u
+xsyp inp xp p2 p2b vdd vss lofas_tgate wn=6u wp=6u
+xsyn inn xn p2 p2b vdd vss lofas_tgate wn=6u wp=6u
 
 * input capacitors: 294 fF against about 140 fF at the gate, Miller part included
 xcp gp xp cap_cmim w=14u l=14u
@@ -54,11 +54,6 @@ xn2 qb qp q vdd vss lofas_cmp_nand
 xo1 out qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xo2 out qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends lofas_cmp
-
-.subckt lofas_cmp_tgate a b on onb vdd vss wn=1u wp=2u
-xn a on b vss sg13_lv_nmos w={wn} l=0.13u
-xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u
-.ends lofas_cmp_tgate
 
 .subckt lofas_cmp_load a b vss
 * one long body: it matches as five units in series and simulates faster

@@ -34,15 +34,15 @@ xcsnt sumn csbn cap_cmim w=3u l=3u
 * carries the differential charge, so vcm sees little, and the tie gives
 * the summing nodes their only common-mode reference in p2 (without it they
 * drifted 0.17 V above vcmi); the short is wide because it sits in the p2 loop
-xcsshort csbp csbn p2 p2b vdd vss lofas_int1_tg wn=20u wp=40u
-xcscm csbp vcm p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
+xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=20u wp=40u
+xcscm csbp vcm p2 p2b vdd vss lofas_tgate wn=1u wp=2u
 
 * feedback cf1 = 14 cu; plate b floats in p1 and holds the state; its gate
 * is 40/80 um because a mid-rail gate is 2.5 kohm at slow, inside the loop
 xcfp sump cfbp cap_cmim w=20u l=70u
-xcfswp cfbp outp p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
+xcfswp cfbp outp p2 p2b vdd vss lofas_tgate wn=40u wp=80u
 xcfn sumn cfbn cap_cmim w=20u l=70u
-xcfswn cfbn outn p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
+xcfswn cfbn outn p2 p2b vdd vss lofas_tgate wn=40u wp=80u
 
 * phase-1 hold: cp closes the amplifier in p1 with its inputs at vcmi;
 * in p2 it is parked between vcmi and vcmo, off the amplifier, its output
@@ -50,33 +50,33 @@ xcfswn cfbn outn p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
 xcpp cpsp cpop cap_cmim w=20u l=70u
 xmcpsp cpsp p1 sump vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvp cpsp p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xcpop cpop outp p1 p1b vdd vss lofas_int1_tg wn=40u wp=80u
+xcpop cpop outp p1 p1b vdd vss lofas_tgate wn=40u wp=80u
 xcpn cpsn cpon cap_cmim w=20u l=70u
 xmcpsn cpsn p1 sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvn cpsn p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xcpon cpon outn p1 p1b vdd vss lofas_int1_tg wn=40u wp=80u
-xcpshort cpop cpon p2 p2b vdd vss lofas_int1_tg wn=4u wp=8u
-xcpcm cpop vcmo p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
+xcpon cpon outn p1 p1b vdd vss lofas_tgate wn=40u wp=80u
+xcpshort cpop cpon p2 p2b vdd vss lofas_tgate wn=4u wp=8u
+xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
 
 * output hold: x1 follows the amplifier in p2 and rests on cx in p1,
 * because the amplifier output moves while it carries the cds charge;
 * 40/80 um, since a 10/20 um gate is 5 kohm at slow and x1 then took 22 ns
 * to settle on cx and ck
-xsxp outp x1p p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
+xsxp outp x1p p2 p2b vdd vss lofas_tgate wn=40u wp=80u
 xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xsxn outn x1n p2 p2b vdd vss lofas_int1_tg wn=40u wp=80u
+xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=40u wp=80u
 xcxn x1n vss cap_cmim w=16.3u l=16.3u
 
 * resonator: cr = 27 fF, fed from the opposite side of y for -r y
 xcrp crtp crbp cap_cmim w=4.2u l=4.2u
 xmcrvp crtp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmcrsp crtp p2 sump vss sg13_lv_nmos w=1u l=0.13u
-xcryp crbp yn p1d p1db vdd vss lofas_int1_tg wn=0.5u wp=1u
+xcryp crbp yn p1d p1db vdd vss lofas_tgate wn=0.5u wp=1u
 xcrn crtn crbn cap_cmim w=4.2u l=4.2u
 xmcrvn crtn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmcrsn crtn p2 sumn vss sg13_lv_nmos w=1u l=0.13u
-xcryn crbn yp p1d p1db vdd vss lofas_int1_tg wn=0.5u wp=1u
-xcrshort crbp crbn p2 p2b vdd vss lofas_int1_tg wn=0.5u wp=1u
+xcryn crbn yp p1d p1db vdd vss lofas_tgate wn=0.5u wp=1u
+xcrshort crbp crbn p2 p2b vdd vss lofas_tgate wn=0.5u wp=1u
 
 * dac: 7 + 7 units on the summing nodes
 xdac sump sumn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 lofas_dac
@@ -87,37 +87,37 @@ xmpp0 bp0 dpp0 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn0 bp0 dpn0 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp0 bn0 dnp0 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn0 bn0 dnn0 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh0 bp0 bn0 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh0 bp0 bn0 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp1 bp1 dpp1 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn1 bp1 dpn1 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp1 bn1 dnp1 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn1 bn1 dnn1 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh1 bp1 bn1 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh1 bp1 bn1 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp2 bp2 dpp2 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn2 bp2 dpn2 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp2 bn2 dnp2 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn2 bn2 dnn2 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh2 bp2 bn2 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh2 bp2 bn2 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp3 bp3 dpp3 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn3 bp3 dpn3 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp3 bn3 dnp3 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn3 bn3 dnn3 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh3 bp3 bn3 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh3 bp3 bn3 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp4 bp4 dpp4 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn4 bp4 dpn4 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp4 bn4 dnp4 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn4 bn4 dnn4 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh4 bp4 bn4 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh4 bp4 bn4 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp5 bp5 dpp5 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn5 bp5 dpn5 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp5 bn5 dnp5 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn5 bn5 dnn5 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh5 bp5 bn5 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh5 bp5 bn5 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 xmpp6 bp6 dpp6 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmpn6 bp6 dpn6 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xmnp6 bn6 dnp6 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn6 bn6 dnn6 vrefn vss sg13_lv_nmos w=2u l=0.13u
-xdsh6 bp6 bn6 p1 p1b vdd vss lofas_int1_tg wn=4u wp=8u
+xdsh6 bp6 bn6 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 
 * vcm is a ladder tap, so it gets local decoupling
 xcvcm vcm vss cap_cmim w=25u l=25u
@@ -132,8 +132,3 @@ cwoutn outn vss 30f
 cwx1n x1n vss 20f
 cwcsbn csbn vss 20f
 .ends lofas_int1
-
-.subckt lofas_int1_tg a b on onb vdd vss wn=1u wp=2u
-xmn a on b vss sg13_lv_nmos w={wn} l=0.13u
-xmp a onb b vdd sg13_lv_pmos w={wp} l=0.13u
-.ends lofas_int1_tg

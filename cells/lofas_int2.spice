@@ -12,15 +12,15 @@ xcfn s2n yn cap_cmim w=11.5u l=11.5u
 * is 267 fF rather than cf2 to give c2 = 1
 xc2p c2tp c2bp cap_cmim w=13.3u l=13.3u
 xc2n c2tn c2bn cap_cmim w=13.3u l=13.3u
-xc2xp c2bp x1p p1d p1db vdd vss lofas_int1_tg wn=1u wp=2u
-xc2xn c2bn x1n p1d p1db vdd vss lofas_int1_tg wn=1u wp=2u
+xc2xp c2bp x1p p1d p1db vdd vss lofas_tgate wn=1u wp=2u
+xc2xn c2bn x1n p1d p1db vdd vss lofas_tgate wn=1u wp=2u
 xmc2vp c2tp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmc2vn c2tn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmc2sp c2tp p2 s2p vss sg13_lv_nmos w=2u l=0.13u
 xmc2sn c2tn p2 s2n vss sg13_lv_nmos w=2u l=0.13u
-xc2short c2bp c2bn p2 p2b vdd vss lofas_int1_tg wn=1u wp=2u
+xc2short c2bp c2bn p2 p2b vdd vss lofas_tgate wn=1u wp=2u
 * common-mode tie at x1's level: the summing nodes have no other reference
-xc2cm c2bp vcmo p2 p2b vdd vss lofas_int1_tg wn=0.5u wp=1u
+xc2cm c2bp vcmo p2 p2b vdd vss lofas_tgate wn=0.5u wp=1u
 
 * feed-forward ck = 400 fF, crossed for +k (x1[n+1] - x1[n])
 xckp x1n s2p cap_cmim w=16.3u l=16.3u
