@@ -1,129 +1,42 @@
-ota1 loop gain in the first integrator, phase 1 and phase 2 copies
+ota1 loop gain in the first integrator, phase 1 and phase 2 states
 
-.include ../cells/lofas_bias.spice
-.include ../cells/lofas_ota1.spice
-.include ../cells/lofas_cmfb1.spice
+.include ../cells/lofas_int1.spice
+.include ../cells/lofas_int2.spice
 
-.param vcm_level = {(vrefp + vrefn) / 2}
-
-* seven unit capacitors
-.subckt cu7 top bottom
-xc1 top bottom cap_cmim w=10u l=10u
-xc2 top bottom cap_cmim w=10u l=10u
-xc3 top bottom cap_cmim w=10u l=10u
-xc4 top bottom cap_cmim w=10u l=10u
-xc5 top bottom cap_cmim w=10u l=10u
-xc6 top bottom cap_cmim w=10u l=10u
-xc7 top bottom cap_cmim w=10u l=10u
-.ends cu7
-
-* transmission gate
-.subckt tg a b on onb vdd vss wn=2u wp=4u
-xn a on b vss sg13_lv_nmos w={wn} l=0.13u
-xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u
-.ends tg
-
-* the first integrator around ota1, one side shown per pair of lines
-* p1 p1b p2 p2b are static levels, boost is the bootstrapped gate in p1
-* sump, sumn are the summing nodes, gatep, gaten the ota pins behind the probes,
-* cmnet, cmota the two sides of the common-mode probe
-.subckt int1 vdd vss p1 p1b p2 p2b boost vcm vrefp vrefn inp inn
-+ sump sumn gatep gaten cmnet cmota outp outn
+* both integrators as in the core, with the phases held at static levels:
+* ph1 ph1b ph1d ph1db ph2 ph2b are that state's phases, sel its dac code,
+* and sump sumn cmfb (network) meet amp_sump amp_sumn amp_cmfb (ota1)
+* through the probes outside
+.subckt state vdd vss vrefp vrefn vcm inp inn ph1 ph1b ph1d ph1db ph2 ph2b
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6
++ sump sumn amp_sump amp_sumn cmfb amp_cmfb outp outn
 
 xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
-vmeter vdd vdd_ota 0
-xota vdd_ota vss gaten gatep outp outn cmota nbias ncas pbias pcas lofas_ota1
-xcmfb vdd vss outp outn cmnet vcmo pbias p1 p1b p2 p2b lofas_cmfb1
+xdrv vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 ph2 ph2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 lofas_dacdrv
+xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
++ nbias ncas pbias pcas sump sumn amp_sump amp_sumn cmfb amp_cmfb outp outn lofas_int1
+xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias ncas pbias pcas
++ s2p s2n s2p s2n cm2 cm2 lofas_int2
 
-* sampling capacitor, 7 Cu and a 14 fF trim
-xcsp sump csp cu7
-xcsn sumn csn cu7
-xcstp sump csp cap_cmim w=3u l=3u
-xcstn sumn csn cap_cmim w=3u l=3u
-xbootp csp boost inp vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbootn csn boost inn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xcsshort csp csn p2 p2b vdd vss tg wn=20u wp=40u
-
-* dac, four units at vrefp and three at vrefn on the p side
-xdacap sump dap1 cap_cmim w=10u l=40u
-xdacbp sump dap2 cap_cmim w=10u l=30u
-xdacan sumn dan1 cap_cmim w=10u l=40u
-xdacbn sumn dan2 cap_cmim w=10u l=30u
-xdrap dap1 p2b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xdrbp dap2 p2 vrefn vss sg13_lv_nmos w=6u l=0.13u ng=3
-xdran dan1 p2 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xdrbn dan2 p2b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xdashorta dap1 dan1 p1 p1b vdd vss tg wn=16u wp=32u
-xdashortb dap2 dan2 p1 p1b vdd vss tg wn=12u wp=24u
-
-* integrating capacitor cf1, 14 Cu, to the output in p2
-* the output gates of cf1 and the hold capacitor are 40/80 um: at slow a mid-rail
-* gate of 20/40 um is about 2.5 kohm, which takes 10 degrees off the p1 margin
-xcfp sump bp cu7
-xcfp2 sump bp cu7
-xcfn sumn bn cu7
-xcfn2 sumn bn cu7
-xcfswp bp outp p2 p2b vdd vss tg wn=40u wp=80u
-xcfswn bn outn p2 p2b vdd vss tg wn=40u wp=80u
-
-* hold capacitor, 14 Cu, around the ota in p1
-xchp hpt hpb cu7
-xchp2 hpt hpb cu7
-xchn hnt hnb cu7
-xchn2 hnt hnb cu7
-xhsump hpt p1 sump vss sg13_lv_nmos w=20u l=0.13u ng=4
-xhsumn hnt p1 sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xhoutp hpb outp p1 p1b vdd vss tg wn=40u wp=80u
-xhoutn hnb outn p1 p1b vdd vss tg wn=40u wp=80u
-xhrstp hpt p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xhrstn hnt p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xhrefp hpb vcmo p2 p2b vdd vss tg
-xhrefn hnb vcmo p2 p2b vdd vss tg
-
-* resonator capacitor, on the summing node in p2
-xcrp crpt crpb cap_cmim w=4.2u l=4.2u
-xcrn crnt crnb cap_cmim w=4.2u l=4.2u
-xcrsump crpt p2 sump vss sg13_lv_nmos w=1u l=0.13u
-xcrsumn crnt p2 sumn vss sg13_lv_nmos w=1u l=0.13u
-xcrshort crpb crnb p2 p2b vdd vss tg wn=1u wp=2u
-xcrvcmip crpt p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xcrvcmin crnt p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xcrsamplep crpb vcm p1 p1b vdd vss tg wn=1u wp=2u
-xcrsamplen crnb vcm p1 p1b vdd vss tg wn=1u wp=2u
-
-* x1 node and the second integrator input, whose summing node is a virtual ground at vcmi
-xx1p outp x1p p2 p2b vdd vss tg wn=40u wp=80u
-xx1n outn x1n p2 p2b vdd vss tg wn=40u wp=80u
-xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xcxn x1n vss cap_cmim w=16.3u l=16.3u
-xckp x1p vcmi cap_cmim w=16.3u l=16.3u
-xckn x1n vcmi cap_cmim w=16.3u l=16.3u
-
-* dc-only paths for floating nodes, poles below 5 kHz; the summing nodes get
-* 10 Mohm because junction leakage would pull them off vcmi through 1 Gohm
+* dc paths for nodes that only switched charge sets, poles below 5 kHz
 rsump sump vcmi 10meg
 rsumn sumn vcmi 10meg
-rcsp csp vcm 1g
-rcsn csn vcm 1g
-rdap1 dap1 vcm 1g
-rdan1 dan1 vcm 1g
-rdap2 dap2 vcm 1g
-rdan2 dan2 vcm 1g
-rbp bp vcm 1g
-rbn bn vcm 1g
-rhpt hpt vcmi 1g
-rhnt hnt vcmi 1g
-rcrp crpb vcm 1g
-rcrn crnb vcm 1g
-rx1p x1p vcmo 1g
-rx1n x1n vcmo 1g
+rs2p s2p vcmi 10meg
+rs2n s2n vcmi 10meg
+rx1p x1p vcmo 10meg
+rx1n x1n vcmo 10meg
 
-* dc-only stand-in for the charge that the refresh capacitors hold,
-* cmfb = out_cm - vcmo + pbias, through 10 Mohm so it is gone above 50 kHz
-bcmdc cmdc vss v = 0.5 * (v(outp) + v(outn)) - v(vcmo) + v(pbias)
-rcmdc cmdc cmnet 10meg
-
-.ends int1
+* dc stand-ins for the charge on the refresh capacitors of both common-mode
+* loops (cmfb = out_cm - reference + pbias), through 10 Mohm
+bcm1 cm1dc vss v = 0.5 * (v(outp) + v(outn)) - v(vcmo) + v(pbias)
+rcm1 cm1dc cmfb 10meg
+bcm2 cm2dc vss v = 0.5 * (v(yp) + v(yn)) - v(vcm) + v(pbias)
+rcm2 cm2dc cm2 10meg
+.ends state
 
 * supply; references and input through 50 ohm
 vdd vdd 0 {vdd}
@@ -131,24 +44,26 @@ vrp vrp_src 0 {vrefp}
 rrp vrp_src vrefp 50
 vrn vrn_src 0 {vrefn}
 rrn vrn_src vrefn 50
-vin vin_src 0 {vcm_level}
+vin vin_src 0 {(vrefp + vrefn) / 2}
 rinp vin_src inp 50
 rinn vin_src inn 50
+xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
-* vcm is a ladder tap, about 3.5 kohm
-rvcmp vrefp vcm 7k
-rvcmn vcm vrefn 7k
+* phase levels, and code 4 for the dac in p2
+von on 0 {vdd}
+voff off 0 0
 
-* bootstrapped gate level in p1: vdd above the input common mode
-vboost boost 0 {vdd + vcm_level}
+* phase 1 state; a static p1d leaves the bootstrap capacitors uncharged, so a
+* source across each holds the vdd that they carry through p1
+xph1 vdd 0 vrefp vrefn vcm inp inn on off on off off on on on on on off off off
++ sum1p sum1n gate1p gate1n cm1net cm1ota out1p out1n state
 
-* phase 1 copy
-xph1 vdd 0 vdd 0 0 vdd boost vcm vrefp vrefn inp inn
-+ sum1p sum1n gate1p gate1n cm1net cm1ota out1p out1n int1
+vboostp xph1.xint1.xbootp.top xph1.xint1.xbootp.bottom {vdd}
+vboostn xph1.xint1.xbootn.top xph1.xint1.xbootn.bottom {vdd}
 
-* phase 2 copy
-xph2 vdd 0 0 vdd vdd 0 0 vcm vrefp vrefn inp inn
-+ sum2p sum2n gate2p gate2n cm2net cm2ota out2p out2n int1
+* phase 2 state
+xph2 vdd 0 vrefp vrefn vcm inp inn off on off on on off on on on on off off off
++ sum2p sum2n gate2p gate2n cm2net cm2ota out2p out2n state
 
 * probes: series voltage and shunt current, differential in antiphase
 vd1p gate1p sum1p dc 0 ac 0
@@ -167,20 +82,18 @@ ic2 0 cm2ota dc 0 ac 0
 .control
 set num_threads=1
 
-* operating point of the p2 copy
+* operating point of both states
 op
 let sum_node_v = 0.5 * (v(sum2p) + v(sum2n))
-let tail_vds = v(vdd) - v(xph2.xota.tail)
+let tail_vds = v(vdd) - v(xph2.xint1.xota.tail)
 let out_cm_v = 0.5 * (v(out2p) + v(out2n))
 let sum_node_p1_v = 0.5 * (v(sum1p) + v(sum1n))
-let tail_vds_p1 = v(vdd) - v(xph1.xota.tail)
+let tail_vds_p1 = v(vdd) - v(xph1.xint1.xota.tail)
 echo "sum_node_v = $&sum_node_v"
 echo "tail_vds = $&tail_vds"
 echo "out_cm_v = $&out_cm_v"
 echo "sum_node_p1_v = $&sum_node_p1_v"
 echo "tail_vds_p1 = $&tail_vds_p1"
-let ota_power_uw = i(v.xph2.vmeter) * v(vdd) * 1e6
-echo "ota_power_uw = $&ota_power_uw"
 
 * differential loop, voltage then current injection
 alter @vd1p[acmag] = 1

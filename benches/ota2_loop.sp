@@ -1,114 +1,69 @@
-ota2 loop gain in the second integrator, phase 1 and phase 2 copies
+ota2 loop gain in the second integrator, phase 1 and phase 2 states
 
-.include ../cells/lofas_bias.spice
-.include ../cells/lofas_ota2.spice
-.include ../cells/lofas_cmfb2.spice
+.include ../cells/lofas_int1.spice
+.include ../cells/lofas_int2.spice
+.include ../cells/lofas_quant.spice
 
-.param vcm_level = {(vrefp + vrefn) / 2}
-
-* transmission gate
-.subckt tg a b on onb vdd vss wn=2u wp=4u
-xn a on b vss sg13_lv_nmos w={wn} l=0.13u
-xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u
-.ends tg
-
-* seven comparator inputs on one side, lumped: 200 fF of cap_cmim in series
-* with about 100 fF of preamp gate each
-.subckt quantin in vdd vss bias
-xc in gate cap_cmim w=30.5u l=30.5u
-xg vss gate vss vss sg13_lv_nmos w=77u l=1u ng=7
-rg gate bias 1g
-.ends quantin
-
-* the second integrator around ota2
-* p1 p1b p2 p2b are static levels, x1src stands in for the first integrator's
-* output, which drives x1 in p2 and leaves it held on cx in p1
-.subckt int2 vdd vss p1 p1b p2 p2b vcm vrefp vrefn x1srcp x1srcn
-+ sump sumn gatep gaten cmnet cmota outp outn
+* both integrators as in the core, with the phases held at static levels:
+* ph1 ph1b ph1d ph1db ph2 ph2b are that state's phases, sel its dac code,
+* and s2p s2n cmfb (network) meet amp_s2p amp_s2n amp_cmfb (ota2) through
+* the probes outside; the quantizer loads y
+.subckt state vdd vss vrefp vrefn vcm inp inn ph1 ph1b ph1d ph1db ph2 ph2b
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6
++ s2p s2n amp_s2p amp_s2n cmfb amp_cmfb yp yn
 
 xbias vdd vss vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
-vmeter vdd vdd_ota 0
-xota vdd_ota vss gaten gatep outp outn cmota nbias ncas pbias pcas lofas_ota2
-xcmfb vdd vss outp outn cmnet vcm pbias p1 p1b p2 p2b lofas_cmfb2
+xdrv vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 ph2 ph2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 lofas_dacdrv
+xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
++ nbias ncas pbias pcas sump sumn sump sumn cm1 cm1 outp outn lofas_int1
+xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias ncas pbias pcas
++ s2p s2n amp_s2p amp_s2n cmfb amp_cmfb lofas_int2
+xquant vdd vss yp yn vrefp vrefn vrefp ph1 ph1b ph1d ph1db ph2 ph2b th0 th1 th2 th3 th4 th5 th6 vcm
++ lofas_quant
 
-* integrating capacitor cf2, 200 fF
-xcfp sump outp cap_cmim w=11.5u l=11.5u
-xcfn sumn outn cap_cmim w=11.5u l=11.5u
-
-* x1 node: cx to vss, ck to the summing node, driven only in p2
-xx1p x1srcp x1p p2 p2b vdd vss tg wn=10u wp=20u
-xx1n x1srcn x1n p2 p2b vdd vss tg wn=10u wp=20u
-xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xcxn x1n vss cap_cmim w=16.3u l=16.3u
-xckp x1p sump cap_cmim w=16.3u l=16.3u
-xckn x1n sumn cap_cmim w=16.3u l=16.3u
-
-* c2, 267 fF: on the summing node with its bottom plates shorted in p2,
-* sampling x1 against vcmi in p1
-xc2p c2pt c2pb cap_cmim w=13.3u l=13.3u
-xc2n c2nt c2nb cap_cmim w=13.3u l=13.3u
-xc2sump c2pt p2 sump vss sg13_lv_nmos w=4u l=0.13u
-xc2sumn c2nt p2 sumn vss sg13_lv_nmos w=4u l=0.13u
-xc2short c2pb c2nb p2 p2b vdd vss tg wn=10u wp=20u
-xc2vcmip c2pt p1 vcmi vss sg13_lv_nmos w=4u l=0.13u
-xc2vcmin c2nt p1 vcmi vss sg13_lv_nmos w=4u l=0.13u
-xc2x1p c2pb x1p p1 p1b vdd vss tg wn=4u wp=8u
-xc2x1n c2nb x1n p1 p1b vdd vss tg wn=4u wp=8u
-
-* y load: the quantizer in p2, the resonator capacitor cr of the first integrator in p1
-xqp outp qinp p2 p2b vdd vss tg wn=10u wp=20u
-xqn outn qinn p2 p2b vdd vss tg wn=10u wp=20u
-xquantp qinp vdd vss vcm quantin
-xquantn qinn vdd vss vcm quantin
-xcrswp outp crp p1 p1b vdd vss tg wn=1u wp=2u
-xcrswn outn crn p1 p1b vdd vss tg wn=1u wp=2u
-xcrp crp vcmi cap_cmim w=4.2u l=4.2u
-xcrn crn vcmi cap_cmim w=4.2u l=4.2u
-
-* dc-only paths for floating nodes, poles below 5 kHz; the summing nodes get
-* 10 Mohm because junction leakage would pull them off vcmi through 1 Gohm
+* dc paths for nodes that only switched charge sets, poles below 5 kHz
 rsump sump vcmi 10meg
 rsumn sumn vcmi 10meg
-rx1p x1p vcm 1g
-rx1n x1n vcm 1g
-rc2p c2pb vcm 1g
-rc2n c2nb vcm 1g
-rqp qinp vcm 1g
-rqn qinn vcm 1g
-rcrp crp vcm 1g
-rcrn crn vcm 1g
+rs2p s2p vcmi 10meg
+rs2n s2n vcmi 10meg
+rx1p x1p vcmo 10meg
+rx1n x1n vcmo 10meg
 
-* dc-only stand-in for the charge that the refresh capacitors hold,
-* cmfb = out_cm - vcm + pbias, through 10 Mohm so it is gone above 50 kHz
-bcmdc cmdc vss v = 0.5 * (v(outp) + v(outn)) - v(vcm) + v(pbias)
-rcmdc cmdc cmnet 10meg
+* dc stand-ins for the charge on the refresh capacitors of both common-mode
+* loops (cmfb = out_cm - reference + pbias), through 10 Mohm
+bcm1 cm1dc vss v = 0.5 * (v(outp) + v(outn)) - v(vcmo) + v(pbias)
+rcm1 cm1dc cm1 10meg
+bcm2 cm2dc vss v = 0.5 * (v(yp) + v(yn)) - v(vcm) + v(pbias)
+rcm2 cm2dc cmfb 10meg
+.ends state
 
-.ends int2
-
-* supply; references through 50 ohm
+* supply; references and input through 50 ohm
 vdd vdd 0 {vdd}
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrefp 50
 vrn vrn_src 0 {vrefn}
 rrn vrn_src vrefn 50
+vin vin_src 0 {(vrefp + vrefn) / 2}
+rinp vin_src inp 50
+rinn vin_src inn 50
+xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
-* vcm is a ladder tap, about 3.5 kohm
-rvcmp vrefp vcm 7k
-rvcmn vcm vrefn 7k
+* phase levels, and code 4 for the dac in p2
+von on 0 {vdd}
+voff off 0 0
 
-* the first integrator's output in p2, as a 50 ohm source at the common mode
-* x1 rests at the first integrator's output common mode
-vx1 vx1_src 0 0.5
-rx1p vx1_src x1srcp 50
-rx1n vx1_src x1srcn 50
+* phase 1 state: the bootstrapped switch is on at its static level, which
+* stands in for its boosted gate
+xph1 vdd 0 vrefp vrefn vcm inp inn on off on off off on on on on on off off off
++ sum1p sum1n gate1p gate1n cm1net cm1ota out1p out1n state
 
-* phase 1 copy
-xph1 vdd 0 vdd 0 0 vdd vcm vrefp vrefn x1srcp x1srcn
-+ sum1p sum1n gate1p gate1n cm1net cm1ota out1p out1n int2
-
-* phase 2 copy
-xph2 vdd 0 0 vdd vdd 0 vcm vrefp vrefn x1srcp x1srcn
-+ sum2p sum2n gate2p gate2n cm2net cm2ota out2p out2n int2
+* phase 2 state
+xph2 vdd 0 vrefp vrefn vcm inp inn off on off on on off on on on on off off off
++ sum2p sum2n gate2p gate2n cm2net cm2ota out2p out2n state
 
 * probes: series voltage and shunt current, differential in antiphase
 vd1p gate1p sum1p dc 0 ac 0
@@ -127,20 +82,18 @@ ic2 0 cm2ota dc 0 ac 0
 .control
 set num_threads=1
 
-* operating point of the p2 copy
+* operating point of both states
 op
 let sum_node_v = 0.5 * (v(sum2p) + v(sum2n))
-let tail_vds = v(vdd) - v(xph2.xota.tail)
+let tail_vds = v(vdd) - v(xph2.xint2.xota.tail)
 let out_cm_v = 0.5 * (v(out2p) + v(out2n))
 let sum_node_p1_v = 0.5 * (v(sum1p) + v(sum1n))
-let tail_vds_p1 = v(vdd) - v(xph1.xota.tail)
+let tail_vds_p1 = v(vdd) - v(xph1.xint2.xota.tail)
 echo "sum_node_v = $&sum_node_v"
 echo "tail_vds = $&tail_vds"
 echo "out_cm_v = $&out_cm_v"
 echo "sum_node_p1_v = $&sum_node_p1_v"
 echo "tail_vds_p1 = $&tail_vds_p1"
-let ota_power_uw = i(v.xph2.vmeter) * v(vdd) * 1e6
-echo "ota_power_uw = $&ota_power_uw"
 
 * differential loop, voltage then current injection
 alter @vd1p[acmag] = 1

@@ -3,7 +3,7 @@ lofas sampler: bootstrapped switches into Cs, THD and terminal-pair stress
 .include ../cells/lofas_boot.spice
 
 .param vpp=0.85 fin=585937.5
-.param vcm=0.54 vcmi=0.3
+.param vcm=0.54 vcmi=0.263
 .csparam vdd_value={vdd}
 
 vdd vdd 0 {vdd}
@@ -46,7 +46,7 @@ xcsp4 topp outp cap_cmim w=10u l=10u
 xcsp5 topp outp cap_cmim w=10u l=10u
 xcsp6 topp outp cap_cmim w=10u l=10u
 xcsp7 topp outp cap_cmim w=10u l=10u
-ctrimp topp outp 14f
+xctrimp topp outp cap_cmim w=3u l=3u
 xcsn1 topn outn cap_cmim w=10u l=10u
 xcsn2 topn outn cap_cmim w=10u l=10u
 xcsn3 topn outn cap_cmim w=10u l=10u
@@ -54,7 +54,7 @@ xcsn4 topn outn cap_cmim w=10u l=10u
 xcsn5 topn outn cap_cmim w=10u l=10u
 xcsn6 topn outn cap_cmim w=10u l=10u
 xcsn7 topn outn cap_cmim w=10u l=10u
-ctrimn topn outn 14f
+xctrimn topn outn cap_cmim w=3u l=3u
 
 * top plates to vcmi, opened on p1 ahead of p1d
 vcmi cmisrc 0 {vcmi}
@@ -75,61 +75,11 @@ xshortp outp p2b outn vdd sg13_lv_pmos w=8u l=0.13u
 * four periods to settle, then the 512 sample instants in the gap after p1d falls
 tran 50n 25.7745u 224.5n 1n
 
-* terminal pairs of every device in both switches
-define larger(a, b) (a + b + abs(a - b)) / 2
-let worst = 0 * v(vdd)
-let worst = larger(worst, abs(v(xp.gate)-v(outp)))
-let worst = larger(worst, abs(v(xp.gate)-v(inp)))
-let worst = larger(worst, abs(v(inp)-v(outp)))
-let worst = larger(worst, abs(v(xp.bottom)-v(xp.gate)))
-let worst = larger(worst, abs(v(xp.bottom)-v(inp)))
-let worst = larger(worst, abs(v(p1db)))
-let worst = larger(worst, abs(v(xp.bottom)-v(p1db)))
-let worst = larger(worst, abs(v(xp.bottom)))
-let worst = larger(worst, abs(v(xp.late)))
-let worst = larger(worst, abs(v(xp.bottom)-v(xp.late)))
-let worst = larger(worst, abs(v(xp.gate)-v(xp.top)))
-let worst = larger(worst, abs(v(xp.gate)-v(vdd)))
-let worst = larger(worst, abs(v(xp.top)-v(vdd)))
-let worst = larger(worst, abs(v(xp.pgate)-v(xp.top)))
-let worst = larger(worst, abs(v(xp.gate)-v(xp.pgate)))
-let worst = larger(worst, abs(v(xp.bottom)-v(xp.pgate)))
-let worst = larger(worst, abs(v(xp.bottom)-v(p1d)))
-let worst = larger(worst, abs(v(p1d)-v(xp.pgate)))
-let worst = larger(worst, abs(v(p1d)-v(vdd)))
-let worst = larger(worst, abs(v(xp.pgate)-v(vdd)))
-let worst = larger(worst, abs(v(xp.mid)-v(vdd)))
-let worst = larger(worst, abs(v(xp.gate)-v(xp.mid)))
-let worst = larger(worst, abs(v(xp.mid)-v(p1db)))
-let worst = larger(worst, abs(v(xp.mid)))
-let worst = larger(worst, abs(v(p1db)-v(vdd)))
-let worst = larger(worst, abs(v(xn.gate)-v(outn)))
-let worst = larger(worst, abs(v(xn.gate)-v(inn)))
-let worst = larger(worst, abs(v(inn)-v(outn)))
-let worst = larger(worst, abs(v(xn.bottom)-v(xn.gate)))
-let worst = larger(worst, abs(v(xn.bottom)-v(inn)))
-let worst = larger(worst, abs(v(p1db)))
-let worst = larger(worst, abs(v(xn.bottom)-v(p1db)))
-let worst = larger(worst, abs(v(xn.bottom)))
-let worst = larger(worst, abs(v(xn.late)))
-let worst = larger(worst, abs(v(xn.bottom)-v(xn.late)))
-let worst = larger(worst, abs(v(xn.gate)-v(xn.top)))
-let worst = larger(worst, abs(v(xn.gate)-v(vdd)))
-let worst = larger(worst, abs(v(xn.top)-v(vdd)))
-let worst = larger(worst, abs(v(xn.pgate)-v(xn.top)))
-let worst = larger(worst, abs(v(xn.gate)-v(xn.pgate)))
-let worst = larger(worst, abs(v(xn.bottom)-v(xn.pgate)))
-let worst = larger(worst, abs(v(xn.bottom)-v(p1d)))
-let worst = larger(worst, abs(v(p1d)-v(xn.pgate)))
-let worst = larger(worst, abs(v(p1d)-v(vdd)))
-let worst = larger(worst, abs(v(xn.pgate)-v(vdd)))
-let worst = larger(worst, abs(v(xn.mid)-v(vdd)))
-let worst = larger(worst, abs(v(xn.gate)-v(xn.mid)))
-let worst = larger(worst, abs(v(xn.mid)-v(p1db)))
-let worst = larger(worst, abs(v(xn.mid)))
-let worst = larger(worst, abs(v(p1db)-v(vdd)))
-let pair_ratio = vecmax(worst) / vdd_value
-echo "pair_ratio = $&pair_ratio"
+* every node of both switches, for the terminal-pair maxima in scripts/sampler_post.tcl
+set filetype=ascii
+write sampler_nodes.raw v(inp) v(inn) v(outp) v(outn) v(vdd) v(p1d) v(p1db)
++ v(xp.gate) v(xp.bottom) v(xp.top) v(xp.late) v(xp.pgate) v(xp.mid)
++ v(xn.gate) v(xn.bottom) v(xn.top) v(xn.late) v(xn.pgate) v(xn.mid)
 
 let charge = integ(i(vdd))
 let span = time[length(time) - 1] - time[0]

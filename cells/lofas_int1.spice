@@ -3,10 +3,12 @@
 + dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6
 + dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
-+ nbias ncas pbias pcas
++ nbias ncas pbias pcas sump sumn amp_sump amp_sumn cmfb amp_cmfb outp outn
 
 * amplifier and common-mode loop
-xota vdd vss sumn sump outp outn cmfb nbias ncas pbias pcas lofas_ota1
+* the parent joins sump to amp_sump, sumn to amp_sumn and cmfb to amp_cmfb;
+* the loop bench puts its probes between them
+xota vdd vss amp_sumn amp_sump outp outn amp_cmfb nbias ncas pbias pcas lofas_ota1
 xcmfb vdd vss outp outn cmfb vcmo pbias p1 p1b p2 p2b lofas_cmfb1
 
 * input sampling on p1d; cs top plates stay on the summing nodes, so the
@@ -34,15 +36,18 @@ xcsnt sumn csbn cap_cmim w=3u l=3u
 * carries the differential charge, so vcm sees little, and the tie gives
 * the summing nodes their only common-mode reference in p2 (without it they
 * drifted 0.17 V above vcmi); the short is wide because it sits in the p2 loop
-xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=20u wp=40u
-xcscm csbp vcm p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+* every gate here has fingers of 5 um or less: at slow a wider finger has its
+* dead zone between 0.6 and 0.7 V (a 40 um finger is 22 kohm at 0.65 V), and
+* a 1 or 2 um finger has its own near 0.55 V
+xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=20u wp=40u ng=4
+xcscm csbp vcm p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 
 * feedback cf1 = 14 cu; plate b floats in p1 and holds the state; its gate
 * is 40/80 um because a mid-rail gate is 2.5 kohm at slow, inside the loop
 xcfp sump cfbp cap_cmim w=20u l=70u
-xcfswp cfbp outp p2 p2b vdd vss lofas_tgate wn=40u wp=80u
+xcfswp cfbp outp p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcfn sumn cfbn cap_cmim w=20u l=70u
-xcfswn cfbn outn p2 p2b vdd vss lofas_tgate wn=40u wp=80u
+xcfswn cfbn outn p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
 
 * phase-1 hold: cp closes the amplifier in p1 with its inputs at vcmi;
 * in p2 it is parked between vcmi and vcmo, off the amplifier, its output
@@ -50,21 +55,21 @@ xcfswn cfbn outn p2 p2b vdd vss lofas_tgate wn=40u wp=80u
 xcpp cpsp cpop cap_cmim w=20u l=70u
 xmcpsp cpsp p1 sump vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvp cpsp p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xcpop cpop outp p1 p1b vdd vss lofas_tgate wn=40u wp=80u
+xcpop cpop outp p1 p1b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcpn cpsn cpon cap_cmim w=20u l=70u
 xmcpsn cpsn p1 sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvn cpsn p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
-xcpon cpon outn p1 p1b vdd vss lofas_tgate wn=40u wp=80u
+xcpon cpon outn p1 p1b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcpshort cpop cpon p2 p2b vdd vss lofas_tgate wn=4u wp=8u
-xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 
 * output hold: x1 follows the amplifier in p2 and rests on cx in p1,
 * because the amplifier output moves while it carries the cds charge;
-* 40/80 um, since a 10/20 um gate is 5 kohm at slow and x1 then took 22 ns
-* to settle on cx and ck
-xsxp outp x1p p2 p2b vdd vss lofas_tgate wn=40u wp=80u
+* 40/80 um in 5 um fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow,
+* where one 40 um finger reached 22 kohm as x1 crossed 0.65 V in a large step
+xsxp outp x1p p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=40u wp=80u
+xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcxn x1n vss cap_cmim w=16.3u l=16.3u
 
 * resonator: cr = 27 fF, fed from the opposite side of y for -r y
@@ -79,7 +84,7 @@ xcryn crbn yp p1d p1db vdd vss lofas_tgate wn=0.5u wp=1u
 xcrshort crbp crbn p2 p2b vdd vss lofas_tgate wn=0.5u wp=1u
 
 * dac: 7 + 7 units on the summing nodes
-xdac sump sumn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 lofas_dac
+xdac sump sumn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vss lofas_dac
 * reference switches, one gate line each; both plates of a unit are
 * shorted in p1, so they rest at 0.54 V and the summing nodes see no
 * common-mode step when p2 drives them apart

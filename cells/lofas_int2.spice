@@ -1,7 +1,10 @@
 .subckt lofas_int2 vdd vss x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
++ s2p s2n amp_s2p amp_s2n cmfb amp_cmfb
 
 * amplifier and common-mode loop
-xota vdd vss s2n s2p yp yn cmfb nbias ncas pbias pcas lofas_ota2
+* the parent joins s2p to amp_s2p, s2n to amp_s2n and cmfb to amp_cmfb;
+* the loop bench puts its probes between them
+xota vdd vss amp_s2n amp_s2p yp yn amp_cmfb nbias ncas pbias pcas lofas_ota2
 xcmfb vdd vss yp yn cmfb vcm pbias p1 p1b p2 p2b lofas_cmfb2
 
 * cf2 = 200 fF; y swings 0.36 V differential at most
@@ -12,15 +15,17 @@ xcfn s2n yn cap_cmim w=11.5u l=11.5u
 * is 267 fF rather than cf2 to give c2 = 1
 xc2p c2tp c2bp cap_cmim w=13.3u l=13.3u
 xc2n c2tn c2bn cap_cmim w=13.3u l=13.3u
-xc2xp c2bp x1p p1d p1db vdd vss lofas_tgate wn=1u wp=2u
-xc2xn c2bn x1n p1d p1db vdd vss lofas_tgate wn=1u wp=2u
+* x1 sits at 0.44 to 0.56 V, where a 1/2 um gate is 60 to 115 kohm at slow
+* and left up to 44% of a step on c2; two 5 um fingers are under 8 kohm there
+xc2xp c2bp x1p p1d p1db vdd vss lofas_tgate wn=10u wp=20u ng=2
+xc2xn c2bn x1n p1d p1db vdd vss lofas_tgate wn=10u wp=20u ng=2
 xmc2vp c2tp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmc2vn c2tn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmc2sp c2tp p2 s2p vss sg13_lv_nmos w=2u l=0.13u
 xmc2sn c2tn p2 s2n vss sg13_lv_nmos w=2u l=0.13u
-xc2short c2bp c2bn p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+xc2short c2bp c2bn p2 p2b vdd vss lofas_tgate wn=10u wp=20u ng=2
 * common-mode tie at x1's level: the summing nodes have no other reference
-xc2cm c2bp vcmo p2 p2b vdd vss lofas_tgate wn=0.5u wp=1u
+xc2cm c2bp vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 
 * feed-forward ck = 400 fF, crossed for +k (x1[n+1] - x1[n])
 xckp x1n s2p cap_cmim w=16.3u l=16.3u

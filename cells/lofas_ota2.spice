@@ -10,7 +10,10 @@ xm1 mirp inp tail tail sg13_lv_pmos w=48u l=0.15u ng=12
 xm2 mirn inn tail tail sg13_lv_pmos w=48u l=0.15u ng=12
 
 * mirror diodes
-* 0.3 um keeps the mirror pole high: the p1 loop crosses near 250 MHz
+* shorter than lofas_ota1's 0.6 um mirror and 0.8 um cascodes on purpose: in p1
+* the feedback factor is about 1/3 with a light load, so the loop crosses near
+* 230 MHz, and with lofas_ota1's lengths at half its widths the p1 margin was
+* 54.7 deg at fast (ota2_loop); 0.3 um keeps the mirror pole above that
 xm3 mirp mirp vss vss sg13_lv_nmos w=12u l=0.3u ng=4
 xm4 mirn mirn vss vss sg13_lv_nmos w=12u l=0.3u ng=4
 

@@ -26,6 +26,16 @@ if {![file exists $cosim]} {
 
 set deck [spice::compose [file join $root benches modulator.sp] $root \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parents [list dc_in $dc_in]]
+# the tolerance record (make tolerance) drops the deck's loose tolerances, so
+# the run takes the header's reltol and ngspice's default trtol
+set loose ".option method=gear reltol=5e-3 trtol=20"
+if {[info exists env(LOFAS_KIT_TOLERANCES)]} {
+    if {[string first $loose $deck] < 0} {
+        puts stderr "modulator: the deck has no line '$loose' to drop"
+        exit 2
+    }
+    set deck [string map [list $loose ".option method=gear"] $deck]
+}
 set log [spice::run $run_dir $deck modulator]
 
 set codes [meancode::parse $log]

@@ -1,0 +1,65 @@
+* loop coefficients: both integrators clocked through a planned sequence of inputs and codes
+.include ../cells/lofas_int1.spice
+.include ../cells/lofas_int2.spice
+
+.param period = 50n
+.param edge = 200p
+.param cycles = 64
+.csparam stop_time = {cycles * period}
+
+* the supply ramps from zero and the run starts without an operating point,
+* which the quantizer's latches do not have
+vdd vdd 0 pwl(0 0 10n {vdd})
+vrp vrefp_src 0 {vrefp}
+vrn vrefn_src 0 {vrefn}
+rrp vrefp_src vrefp 10
+rrn vrefn_src vrefn 10
+
+vck1 ck1_src 0 pulse(0 {vdd} 2n {edge} {edge} 22.8n {period})
+vck1d ck1d_src 0 pulse(0 {vdd} 2n {edge} {edge} 23.5n {period})
+vck2 ck2_src 0 pulse(0 {vdd} 27n {edge} {edge} 22.8n {period})
+vck2d ck2d_src 0 pulse(0 {vdd} 27n {edge} {edge} 23.5n {period})
+rck1 ck1_src ck1 50
+rck1d ck1d_src ck1d 50
+rck2 ck2_src ck2 50
+rck2d ck2d_src ck2d 50
+xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
+
+* input and unit selects: the sources vin_src and sel0_src..sel6_src are
+* written by scripts/coefficients.tcl from its plan
+rinp inp_src inp 50
+rinn inn_src inn 50
+rsel0 sel0_src sel0 2k
+rsel1 sel1_src sel1 2k
+rsel2 sel2_src sel2 2k
+rsel3 sel3_src sel3 2k
+rsel4 sel4_src sel4 2k
+rsel5 sel5_src sel5 2k
+rsel6 sel6_src sel6 2k
+xdrv vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 p2 p2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 lofas_dacdrv
+
+xbias vdd 0 vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
+
+xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b
++ dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
++ nbias ncas pbias pcas s1p s1n s1p s1n cm1 cm1 o1p o1n lofas_int1
+xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
++ s2p s2n s2p s2n cm2 cm2 lofas_int2
+
+* the quantizer loads y and its ladder gives vcm, as in the core
+xquant vdd 0 yp yn vrefp vrefn vrefp p1 p1b p1d p1db p2 p2b th0 th1 th2 th3 th4 th5 th6 vcm
++ lofas_quant
+
+.option method=gear
+.control
+set num_threads=1
+save v(x1p) v(x1n) v(yp) v(yn)
+tran 0.1n $&stop_time 0 0.2n uic
+let x1 = v(x1p) - v(x1n)
+let y = v(yp) - v(yn)
+wrdata coefficients_states.txt x1 y
+.endc
+.end
