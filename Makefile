@@ -2,7 +2,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/lofas_dwa_cosim.so
 RTL := rtl/lofas_dwa.sv rtl/lofas_dwa_cosim.v
 
-.PHONY: all cosim layout unit sim test signoff clean
+.PHONY: all cosim layout unit sim crossed tolerance test signoff clean
 
 all: cosim layout
 
@@ -42,11 +42,30 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 unit:
 	tclsh tests/all.tcl
 
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/lofas.toml modulator --corner typical --at dc_in=0.5,-0.5
 
-signoff: cosim
-	signoff run signoff/lofas.toml
+# runs outside ci: crossed corners into doc/crossed_corners.rst, and the
+# modulator at the kit's tolerances against its own
+crossed: cosim layout
+	tclsh scripts/crossed.tcl
+
+tolerance: cosim layout
+	tclsh scripts/tolerance.tcl
+
+# every configuration side by side, each verdict printed whole after all end
+CONFIGS := lofas lofas_ota1 lofas_cmfb1 lofas_boot lofas_dac
+
+signoff: cosim layout
+	mkdir -p $(BUILD)/verdicts
+	for config in $(CONFIGS); do \
+		(signoff run signoff/$$config.toml > $(BUILD)/verdicts/$$config.log 2>&1; \
+		 echo $$? > $(BUILD)/verdicts/$$config.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+		cat $(BUILD)/verdicts/$$config.log; \
+		test "$$(cat $(BUILD)/verdicts/$$config.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit signoff
 

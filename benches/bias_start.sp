@@ -46,26 +46,31 @@ meas tran unit_final_ua avg unit_ua from = $&tlate to = $&tend
 meas tran unit_spread_ua pp unit_ua from = $&tlate to = $&tend
 meas tran bias_supply_a avg i(vbiasmeter) from = $&tlate to = $&tend
 
-* a bias stuck near zero, or still moving at the end, fails the run here
-if unit_final_ua < 2
-  echo "error: bias unit current $&unit_final_ua uA, the bias did not start"
-  quit 1
-end
-if unit_spread_ua > 0.02 * unit_final_ua
-  echo "error: bias unit current still moving by $&unit_spread_ua uA at the end"
-  quit 1
-end
-
-* start time: from vdd at 90% to the last exit from the 10% band
+* start time: from vdd at 90% to the last exit from the 10% band; a bias
+* stuck near zero, or still moving at the end, has not started within the
+* record, and its start time is the rest of the record
 let vdd_final = v(vdd)[length(time) - 1]
 let vdd_90 = 0.9 * vdd_final
 meas tran t_supply when v(vdd) = $&vdd_90 rise = 1
-let error_rel = abs(unit_ua / unit_final_ua - 1)
-meas tran t_band when error_rel = 0.1 cross = last
-* a current already in the band when vdd passes 90% counts as zero
-let start_ns = (t_band - t_supply) * 1e9
-if start_ns < 0
-  let start_ns = 0
+let started = 1
+if unit_final_ua < 2
+  echo "bias unit current $&unit_final_ua uA: the bias did not start"
+  let started = 0
+end
+if unit_spread_ua > 0.02 * unit_final_ua
+  echo "bias unit current still moving by $&unit_spread_ua uA at the end"
+  let started = 0
+end
+if started
+  let error_rel = abs(unit_ua / unit_final_ua - 1)
+  meas tran t_band when error_rel = 0.1 cross = last
+  * a current already in the band when vdd passes 90% counts as zero
+  let start_ns = (t_band - t_supply) * 1e9
+  if start_ns < 0
+    let start_ns = 0
+  end
+else
+  let start_ns = (tend - t_supply) * 1e9
 end
 let bias_final_ua = unit_final_ua
 let bias_power_uw = bias_supply_a * 1e6 * vdd_final

@@ -7,9 +7,7 @@
 .param cycles = 64
 .csparam stop_time = {cycles * period}
 
-* the supply ramps from zero and the run starts without an operating point,
-* which the quantizer's latches do not have
-vdd vdd 0 pwl(0 0 10n {vdd})
+vdd vdd 0 {vdd}
 vrp vrefp_src 0 {vrefp}
 vrn vrefn_src 0 {vrefn}
 rrp vrefp_src vrefp 10
@@ -49,15 +47,15 @@ xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p
 xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
 + s2p s2n s2p s2n cm2 cm2 lofas_int2
 
-* the quantizer loads y and its ladder gives vcm, as in the core
-xquant vdd 0 yp yn vrefp vrefn vrefp p1 p1b p1d p1db p2 p2b th0 th1 th2 th3 th4 th5 th6 vcm
-+ lofas_quant
+* y carries no quantizer: its latches have no operating point, and started
+* from a supply ramp the run would have taken about 26 minutes at slow
+xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
 .option method=gear
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(yp) v(yn)
-tran 0.1n $&stop_time 0 0.2n uic
+tran 0.1n $&stop_time 0 0.2n
 let x1 = v(x1p) - v(x1n)
 let y = v(yp) - v(yn)
 wrdata coefficients_states.txt x1 y

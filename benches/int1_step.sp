@@ -1,6 +1,17 @@
 * first integrator, largest dac step (code 7 then code 0) from the clocked steady state
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
+.include ../cells/lofas_tgate.spice
+.include ../cells/lofas_clk.spice
+.include ../cells/lofas_bias.spice
+.include ../cells/lofas_ladder.spice
+.include ../cells/lofas_dacdrv.spice
+.include ../cells/lofas_boot.spice
+.include ../cells/lofas_dac.spice
+.include ../cells/lofas_ota1.spice
+.include ../cells/lofas_cmfb1.spice
+.include ../cells/lofas_ota2.spice
+.include ../cells/lofas_cmfb2.spice
 
 .param period = 50n
 .param edge = 200p

@@ -2,6 +2,17 @@ ota1 loop gain in the first integrator, phase 1 and phase 2 states
 
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
+.include ../cells/lofas_tgate.spice
+.include ../cells/lofas_clk.spice
+.include ../cells/lofas_bias.spice
+.include ../cells/lofas_ladder.spice
+.include ../cells/lofas_dacdrv.spice
+.include ../cells/lofas_boot.spice
+.include ../cells/lofas_dac.spice
+.include ../cells/lofas_ota1.spice
+.include ../cells/lofas_cmfb1.spice
+.include ../cells/lofas_ota2.spice
+.include ../cells/lofas_cmfb2.spice
 
 * both integrators as in the core, with the phases held at static levels:
 * ph1 ph1b ph1d ph1db ph2 ph2b are that state's phases, sel its dac code,

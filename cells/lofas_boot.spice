@@ -14,6 +14,7 @@ xbottom bottom p1db vss vss sg13_lv_nmos w=2u l=0.13u
 * bottom plate held at vss after p1d rises, while xpass charges the gate from the top
 * plate. At half the width and delay it dips about 20 mV below vss at slow.
 xlate bottom late vss vss sg13_lv_nmos w=32u l=0.13u
+* drawn as 16 legs of 5 um in series, whose extra heads add about 2 kohm
 xdelay p1db late vss rppd w=0.5u l=80u
 
 * top plate, n-well on the top plate

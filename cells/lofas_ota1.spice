@@ -10,13 +10,15 @@ xm1 mirp inp tail tail sg13_lv_pmos w=96u l=0.15u ng=24
 xm2 mirn inn tail tail sg13_lv_pmos w=96u l=0.15u ng=24
 
 * mirror diodes
-xm3 mirp mirp vss vss sg13_lv_nmos w=48u l=0.6u ng=8
-xm4 mirn mirn vss vss sg13_lv_nmos w=48u l=0.6u ng=8
+* 12 um fingers put the whole mirror in one drawn row, which keeps about
+* 25 fF of wiring off each mirror node
+xm3 mirp mirp vss vss sg13_lv_nmos w=48u l=0.6u ng=4
+xm4 mirn mirn vss vss sg13_lv_nmos w=48u l=0.6u ng=4
 
 * mirror outputs, ratio 2
 * 0.6 um: shorter loses dc gain at fast, longer loses phase margin in p1
-xm5 casp mirp vss vss sg13_lv_nmos w=96u l=0.6u ng=16
-xm6 casn mirn vss vss sg13_lv_nmos w=96u l=0.6u ng=16
+xm5 casp mirp vss vss sg13_lv_nmos w=96u l=0.6u ng=8
+xm6 casn mirn vss vss sg13_lv_nmos w=96u l=0.6u ng=8
 
 * nmos cascodes, long for output resistance at 105 C
 xm7 outp ncas casp vss sg13_lv_nmos w=96u l=0.8u ng=16
@@ -30,11 +32,5 @@ xm10 loadn cmfb vdd vdd sg13_lv_pmos w=84u l=0.4u ng=14
 * pmos cascodes
 xm11 outp pcas loadp vdd sg13_lv_pmos w=84u l=0.4u ng=14
 xm12 outn pcas loadn vdd sg13_lv_pmos w=84u l=0.4u ng=14
-
-* wire load estimates
-cw1 outp vss 5f
-cw2 outn vss 5f
-cw3 mirp vss 3f
-cw4 mirn vss 3f
 
 .ends lofas_ota1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3, and a review of the first transistor-level cut added D1 to D9.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - OTA2's feedback factor is 1/4 in p2 and 1/3 in p1 with a lighter load, so its loop crosses over about 20% higher in p1, and OTA1 has a different loop in p1 through the hold capacitor. An AC deck in one switch state misses both.
      - Both loop benches are run in the p1 and the p2 switch states, each with that phase's feedback and loads, and report the smaller margin.
      - ota1_loop and ota2_loop print dm_pm_p1_deg and dm_pm_p2_deg and judge the smaller
+   * - D1
+     - serious
+     - C2 sampled x1 (0.44 to 0.56 V) through 1/2 um transmission gates and was shorted by another in p2. At slow such a gate is 60 to 115 kohm there, so up to 44% of a step stayed on C2, and in a whole-loop run at slow c2 came out near 0.32 and the SNDR about 8 dB below the ideal loop's.
+     - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in fingers of 5 um or less (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties are 4/8 um.
+     - coefficients, a command bench that drives both integrators through a planned sequence and fits a1, b1, r, c2 and k at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner
+   * - D2
+     - not confirmed
+     - A scaling of the 40/80 um gate's resistance to the 0.5/1 um Cr gates predicted Cr sampling 24% short at large y. Simulated, 30 fF from 0.54 V reaches 0.36 to 0.72 V within 0.17% in 23.5 ns.
+     - None needed for Cr. D1's rule covers it.
+     - coefficients (r)
+   * - D3
+     - moderate
+     - sampler_stress counts gate-source, gate-drain and drain-source voltages, as its row says, but the boosted gate reaches 1.5 to 1.7 vdd against the substrate, and the cascode's drain junction sees the same.
+     - The row keeps its definition. The sampler bench also prints gate_bulk_ratio and junction_ratio, and the datasheet states the rule.
+     - sampler prints pair_ratio, gate_bulk_ratio and junction_ratio, all worked out in scripts/sampler_post.tcl from every device of the cell's netlist
+   * - D4
+     - moderate
+     - int1_step took the error against x1 at the end of p2, which at slow is still moving, so the settling time was understated.
+     - The measured p2 is held for 150 ns, the settled value is the mean of the last 10 ns, and the figure is the last exit from the 0.1% band after ck2 rises, worked out in scripts/int1_step_post.tcl.
+     - int1_settling
+   * - D5
+     - serious
+     - The comparator's latch was a StrongARM, where a track-and-latch after the resistor-loaded preamplifier is specified.
+     - A track-and-latch: the latch nodes follow the preamp through small gates while p2 is high, and a cross-coupled pair whose supply switches on when p2 falls regenerates from there into the SR latch.
+     - quantizer, quantizer_decisions, quantizer_cm
+   * - D6
+     - moderate
+     - ota1_loop and ota2_loop built their own copies of the integrator networks, so a change to lofas_int1 or lofas_int2 left the margin rows judging a stale copy.
+     - lofas_int1 and lofas_int2 bring the amplifier's inputs and common-mode gate out as ports of their own, which the parent joins to the network's. The loop benches instantiate both real integrators (and the quantizer as OTA2's load) in the p1 and p2 states and put their probes between those ports.
+     - ota1_dm_pm, ota1_cm_pm, ota2_dm_pm, ota2_cm_pm
+   * - D7
+     - moderate
+     - The modulator bench runs at reltol 5e-3 and trtol 20, and had been compared with tighter tolerances over its first 500 ns only.
+     - A recorded run of each DC input at typical with the header's reltol (1e-4) and ngspice's default trtol, every code compared (make tolerance).
+     - a record in doc/notes.rst
+   * - D8
+     - note
+     - The comparator offset was estimated from the preamp outputs alone, without the latch.
+     - The quantizer bench finds each comparator's trip point, latch included, and prints offset_mv_1 to offset_mv_7.
+     - quantizer, and the 30-sample run of quantizer_decisions, whose offsets are summarised in the README
+   * - D9
+     - note
+     - lofas_ota2 halves lofas_ota1's widths and currents but also shortens its mirror (0.3 against 0.6 um) and cascodes (0.5 against 0.8 um).
+     - Kept, with the reason in the cell: with lofas_ota1's lengths at half its widths, OTA2's p1 margin in the real second integrator was 54.7 degrees at fast.
+     - ota2_dm_pm at every corner

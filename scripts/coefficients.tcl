@@ -148,11 +148,11 @@ proc coefficients::main {} {
     set vdd $env(SIGNOFF_VDD)
     set full_scale [expr {$env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN)}]
 
-    # 24 warm-up cycles at zero input for the supply ramp and the common
-    # modes, then 48 cycles of a 0.7 full-scale sine, so every signal visits
-    # both ends of its range
-    set warm 24
-    set measured 48
+    # 16 warm-up cycles at zero input for the common modes, then one period
+    # of a 0.7 full-scale sine over 24 cycles, so every signal visits both
+    # ends of its range
+    set warm 16
+    set measured 24
     set inputs {}
     for {set n 0} {$n < $warm + $measured} {incr n} {
         lappend inputs [expr {$n < $warm ? 0.0 : 0.7 * sin(2 * acos(-1) * ($n - $warm) / 24.0 + 0.3)}]
@@ -181,7 +181,7 @@ proc coefficients::main {} {
     }
 
     set deck [spice::compose [file join $root benches coefficients.sp] $root \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {lofas_int1 lofas_int2 lofas_quant} \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {lofas_int1 lofas_int2} \
         [list cycles [expr {$warm + $measured + 1}]]]
     set deck [string map [list "\n.control\n" "\n[join $sources \n]\n\n.control\n"] $deck]
     spice::run $env(SIGNOFF_DIR) $deck coefficients
