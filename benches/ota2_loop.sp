@@ -68,10 +68,22 @@ xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 von on 0 {vdd}
 voff off 0 0
 
-* phase 1 state: the bootstrapped switch is on at its static level, which
-* stands in for its boosted gate
+* phase 1 state; a static p1d leaves the bootstrap capacitors uncharged, so a
+* source across each holds the vdd that they carry through p1
 xph1 vdd 0 vrefp vrefn vcm inp inn on off on off off on on on on on off off off
 + sum1p sum1n gate1p gate1n cm1net cm1ota out1p out1n state
+vboostp xph1.xint1.xbootp.top xph1.xint1.xbootp.bottom {vdd}
+vboostn xph1.xint1.xbootn.top xph1.xint1.xbootn.bottom {vdd}
+
+* the comparators' latches regenerate in p1, so the operating point starts
+* on one side of each
+.nodeset v(xph1.xquant.xc1.lp)={vdd} v(xph1.xquant.xc1.ln)=0
+.nodeset v(xph1.xquant.xc2.lp)={vdd} v(xph1.xquant.xc2.ln)=0
+.nodeset v(xph1.xquant.xc3.lp)={vdd} v(xph1.xquant.xc3.ln)=0
+.nodeset v(xph1.xquant.xc4.lp)={vdd} v(xph1.xquant.xc4.ln)=0
+.nodeset v(xph1.xquant.xc5.lp)={vdd} v(xph1.xquant.xc5.ln)=0
+.nodeset v(xph1.xquant.xc6.lp)={vdd} v(xph1.xquant.xc6.ln)=0
+.nodeset v(xph1.xquant.xc7.lp)={vdd} v(xph1.xquant.xc7.ln)=0
 
 * phase 2 state
 xph2 vdd 0 vrefp vrefn vcm inp inn off on off on on off on on on on off off off

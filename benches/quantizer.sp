@@ -1,22 +1,13 @@
-lofas quantizer: each comparator 15 mV above and below its threshold
+lofas quantizer: decisions 15 mV either side of each threshold, and each comparator's trip point
 
 .include ../cells/lofas_ladder.spice
 .include ../cells/lofas_cmp.spice
-.include ../cells/lofas_quant.spice
 
 .param ycm=0.54
-.param lsb={(vrefp-vrefn)/7}
+.param far=0.1
 
-* differential input of each cycle: two warm-up cycles, then each threshold +15 mV
-* (cycle 2j) and -15 mV (cycle 17 - 2j), so that consecutive inputs lie far apart
-.param u0=-0.3 u1=0.3
-.param u2={-3*lsb+0.015} u3={3*lsb-0.015}
-.param u4={-2*lsb+0.015} u5={2*lsb-0.015}
-.param u6={-lsb+0.015} u7={lsb-0.015}
-.param u8=0.015 u9=-0.015
-.param u10={lsb+0.015} u11={-lsb-0.015}
-.param u12={2*lsb+0.015} u13={-2*lsb-0.015}
-.param u14={3*lsb+0.015} u15={-3*lsb-0.015}
+* every comparator has its own input, so that all seven are searched at once;
+* the ladder taps are wired as in lofas_quant
 
 * the supply ramps from zero and the run starts with uic and gear: with some
 * mismatch draws at slow the latches found no operating point, and with uic
@@ -49,105 +40,134 @@ cp1db p1db 0 30f
 cp2 p2 0 30f
 cp2b p2b 0 30f
 
-* input, changed in p1, through the second OTA's output resistance
-vyp yp0 0 pwl(0 {ycm+u0/2}
-+ 55n {ycm+u0/2} 55.2n {ycm+u1/2} 105n {ycm+u1/2} 105.2n {ycm+u2/2}
-+ 155n {ycm+u2/2} 155.2n {ycm+u3/2} 205n {ycm+u3/2} 205.2n {ycm+u4/2}
-+ 255n {ycm+u4/2} 255.2n {ycm+u5/2} 305n {ycm+u5/2} 305.2n {ycm+u6/2}
-+ 355n {ycm+u6/2} 355.2n {ycm+u7/2} 405n {ycm+u7/2} 405.2n {ycm+u8/2}
-+ 455n {ycm+u8/2} 455.2n {ycm+u9/2} 505n {ycm+u9/2} 505.2n {ycm+u10/2}
-+ 555n {ycm+u10/2} 555.2n {ycm+u11/2} 605n {ycm+u11/2} 605.2n {ycm+u12/2}
-+ 655n {ycm+u12/2} 655.2n {ycm+u13/2} 705n {ycm+u13/2} 705.2n {ycm+u14/2}
-+ 755n {ycm+u14/2} 755.2n {ycm+u15/2})
-vyn yn0 0 pwl(0 {ycm-u0/2}
-+ 55n {ycm-u0/2} 55.2n {ycm-u1/2} 105n {ycm-u1/2} 105.2n {ycm-u2/2}
-+ 155n {ycm-u2/2} 155.2n {ycm-u3/2} 205n {ycm-u3/2} 205.2n {ycm-u4/2}
-+ 255n {ycm-u4/2} 255.2n {ycm-u5/2} 305n {ycm-u5/2} 305.2n {ycm-u6/2}
-+ 355n {ycm-u6/2} 355.2n {ycm-u7/2} 405n {ycm-u7/2} 405.2n {ycm-u8/2}
-+ 455n {ycm-u8/2} 455.2n {ycm-u9/2} 505n {ycm-u9/2} 505.2n {ycm-u10/2}
-+ 555n {ycm-u10/2} 555.2n {ycm-u11/2} 605n {ycm-u11/2} 605.2n {ycm-u12/2}
-+ 655n {ycm-u12/2} 655.2n {ycm-u13/2} 705n {ycm-u13/2} 705.2n {ycm-u14/2}
-+ 755n {ycm-u14/2} 755.2n {ycm-u15/2})
+* input against each threshold, changed 5 ns into p1: far below for two cycles,
+* while the ladder recovers from the start, then 15 mV above, far above and 15 mV
+* below, so that each decision follows the opposite one
+vfix fix 0 pwl(0 {-far}
++ 105n {-far} 105.2n 0.015 155n 0.015 155.2n {far}
++ 205n {far} 205.2n -0.015 255n -0.015 255.2n 0)
+
+* then a binary search from the ideal threshold over cycles 5 to 12: after each
+* decision a current into a 1 pF integrator moves the input 16, 8 ... 0.25 mV
+* against that decision. Each step is spread over 10 ns of p1, while th holds and
+* the input switches are open, so that the search forces no small time steps.
+vrate rate 0 pwl(0 0
++ 305n 0 305.2n {0.016/9.8n} 314.8n {0.016/9.8n} 315n 0
++ 355n 0 355.2n {0.008/9.8n} 364.8n {0.008/9.8n} 365n 0
++ 405n 0 405.2n {0.004/9.8n} 414.8n {0.004/9.8n} 415n 0
++ 455n 0 455.2n {0.002/9.8n} 464.8n {0.002/9.8n} 465n 0
++ 505n 0 505.2n {0.001/9.8n} 514.8n {0.001/9.8n} 515n 0
++ 555n 0 555.2n {0.0005/9.8n} 564.8n {0.0005/9.8n} 565n 0
++ 605n 0 605.2n {0.00025/9.8n} 614.8n {0.00025/9.8n} 615n 0)
+
+* search and input of one comparator. The threshold is taken from the references
+* as they arrive at the ladder, so that their 50 ohm drop is not counted as offset.
+.subckt search u rate fix th top bottom vss step=0 vdd=1.2
+bstep vss d i=1e-12*v(rate)*(1-2*v(th)/{vdd})
+cd d vss 1p
+rd d vss 1e12
+bu u vss v={step/7}*(v(top)-v(bottom))+v(fix)+v(d)
+.ends search
+
+* differential input of each comparator through the second OTA's output resistance
+.subckt drive yp yn u vss ycm=0.54
+byp yp0 vss v={ycm}+v(u)/2
+byn yn0 vss v={ycm}-v(u)/2
 ryp yp0 yp 2k
 ryn yn0 yn 2k
+.ends drive
 
-xq vdd 0 yp yn vrefp vrefn vrefp p1 p1b p1d p1db p2 p2b th0 th1 th2 th3 th4 th5 th6 vcm lofas_quant
+xs1 u1 rate fix th1 vrefp vrefn 0 search step=-3 vdd={vdd}
+xs2 u2 rate fix th2 vrefp vrefn 0 search step=-2 vdd={vdd}
+xs3 u3 rate fix th3 vrefp vrefn 0 search step=-1 vdd={vdd}
+xs4 u4 rate fix th4 vrefp vrefn 0 search step=0 vdd={vdd}
+xs5 u5 rate fix th5 vrefp vrefn 0 search step=1 vdd={vdd}
+xs6 u6 rate fix th6 vrefp vrefn 0 search step=2 vdd={vdd}
+xs7 u7 rate fix th7 vrefp vrefn 0 search step=3 vdd={vdd}
+
+xd1 y1p y1n u1 0 drive ycm={ycm}
+xd2 y2p y2n u2 0 drive ycm={ycm}
+xd3 y3p y3n u3 0 drive ycm={ycm}
+xd4 y4p y4n u4 0 drive ycm={ycm}
+xd5 y5p y5n u5 0 drive ycm={ycm}
+xd6 y6p y6n u6 0 drive ycm={ycm}
+xd7 y7p y7n u7 0 drive ycm={ycm}
+
+xl vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
+xc1 vdd 0 y1p y1n t4 t10 vrefp p1 p1b p1d p1db p2 p2b th1 lofas_cmp
+xc2 vdd 0 y2p y2n t5 t9 vrefp p1 p1b p1d p1db p2 p2b th2 lofas_cmp
+xc3 vdd 0 y3p y3n t6 t8 vrefp p1 p1b p1d p1db p2 p2b th3 lofas_cmp
+xc4 vdd 0 y4p y4n vcm vcm vrefp p1 p1b p1d p1db p2 p2b th4 lofas_cmp
+xc5 vdd 0 y5p y5n t8 t6 vrefp p1 p1b p1d p1db p2 p2b th5 lofas_cmp
+xc6 vdd 0 y6p y6n t9 t5 vrefp p1 p1b p1d p1db p2 p2b th6 lofas_cmp
+xc7 vdd 0 y7p y7n t10 t4 vrefp p1 p1b p1d p1db p2 p2b th7 lofas_cmp
 
 * digital load of each bit
-cth0 th0 0 5f
 cth1 th1 0 5f
 cth2 th2 0 5f
 cth3 th3 0 5f
 cth4 th4 0 5f
 cth5 th5 0 5f
 cth6 th6 0 5f
+cth7 th7 0 5f
 
 .control
 .option method=gear
-tran 0.1n 848n 0 2n uic
+save v(vdd) v(fix) v(xs1.d) v(xs2.d) v(xs3.d) v(xs4.d) v(xs5.d) v(xs6.d) v(xs7.d)
+save v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7)
+save v(xc1.op) v(xc1.on) v(xc2.op) v(xc2.on) v(xc3.op) v(xc3.on) v(xc4.op) v(xc4.on)
+save v(xc5.op) v(xc5.on) v(xc6.op) v(xc6.on) v(xc7.op) v(xc7.on)
+tran 0.1n 698n 0 2n uic
 
-let a1 = v(xq.xc1.op) - v(xq.xc1.on)
-let a2 = v(xq.xc2.op) - v(xq.xc2.on)
-let a3 = v(xq.xc3.op) - v(xq.xc3.on)
-let a4 = v(xq.xc4.op) - v(xq.xc4.on)
-let a5 = v(xq.xc5.op) - v(xq.xc5.on)
-let a6 = v(xq.xc6.op) - v(xq.xc6.on)
-let a7 = v(xq.xc7.op) - v(xq.xc7.on)
-let b1 = v(th0)
-let b2 = v(th1)
-let b3 = v(th2)
-let b4 = v(th3)
-let b5 = v(th4)
-let b6 = v(th5)
-let b7 = v(th6)
-linearize a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7
+let a1 = v(xc1.op) - v(xc1.on)
+let a2 = v(xc2.op) - v(xc2.on)
+let a3 = v(xc3.op) - v(xc3.on)
+let a4 = v(xc4.op) - v(xc4.on)
+let a5 = v(xc5.op) - v(xc5.on)
+let a6 = v(xc6.op) - v(xc6.on)
+let a7 = v(xc7.op) - v(xc7.on)
+let b1 = v(th1)
+let b2 = v(th2)
+let b3 = v(th3)
+let b4 = v(th4)
+let b5 = v(th5)
+let b6 = v(th6)
+let b7 = v(th7)
+let c1 = v(fix) + v(xs1.d)
+let c2 = v(fix) + v(xs2.d)
+let c3 = v(fix) + v(xs3.d)
+let c4 = v(fix) + v(xs4.d)
+let c5 = v(fix) + v(xs5.d)
+let c6 = v(fix) + v(xs6.d)
+let c7 = v(fix) + v(xs7.d)
+let half = v(vdd)/2
+linearize a1 a2 a3 a4 a5 a6 a7 b1 b2 b3 b4 b5 b6 b7 c1 c2 c3 c4 c5 c6 c7 half
 
-* a decision is right when th is right 1.5 ns after p2 falls, early in the next p1 and just before the next decision
-let correct = 0
-let min_preamp = 1
-let max_offset = 0
+* per comparator and cycle: input against the ideal threshold and preamp output
+* as p2 falls, then th 3.5 ns later (p1 has loaded the output latch), 26 ns later
+* (just before the next p2) and 49.9 ns later (just before the next decision)
+echo "# comparator cycle input_mv preamp_mv early middle late" > quantizer_cycles.txt
 let j = 1
 while j <= 7
   let preamp = a$&j
   let bit = b$&j
-  let above = 0
-  let below = 0
-  let k = 0
-  while k < 2
-    let cycle = 2*j + k*(17 - 4*j)
-    let want = 1 - k
+  let input = c$&j
+  let cycle = 0
+  while cycle < 13
     let latch = floor((50*cycle + 48)/0.1 + 0.5)
-    let valid = latch + 16
-    let disturbed = latch + 30
-    let hold = latch + 499
-    let out = preamp[$&latch]
-    let early = bit[$&valid] gt 0.55
-    let middle = bit[$&disturbed] gt 0.55
-    let late = bit[$&hold] gt 0.55
-    if early eq want and middle eq want and late eq want
-      let correct = correct + 1
-    end
-    if abs(out) < min_preamp
-      let min_preamp = abs(out)
-    end
-    if k = 0
-      let above = out
-    else
-      let below = out
-    end
-    let k = k + 1
-  end
-  let offset = 15*(above + below)/(above - below)
-  echo "offset_mv_$&j = $&offset"
-  if abs(offset) > max_offset
-    let max_offset = abs(offset)
+    let early = latch + 35
+    let middle = latch + 260
+    let late = latch + 499
+    let input_mv = 1000*input[$&latch]
+    let preamp_mv = 1000*preamp[$&latch]
+    let early_bit = bit[$&early] gt half[$&early]
+    let middle_bit = bit[$&middle] gt half[$&middle]
+    let late_bit = bit[$&late] gt half[$&late]
+    echo "$&j $&cycle $&input_mv $&preamp_mv $&early_bit $&middle_bit $&late_bit" >> quantizer_cycles.txt
+    let cycle = cycle + 1
   end
   let j = j + 1
 end
-let min_preamp_mv = 1000*min_preamp
-echo "correct = $&correct"
-echo "min_preamp_mv = $&min_preamp_mv"
-echo "max_offset_mv = $&max_offset"
 .endc
 
 .end

@@ -75,8 +75,33 @@ Latch operating point lost in two mismatch draws
   Cause: in samples 19 and 25 of the 30-sample run at slow, ngspice found no operating point for the latches ("timestep too small"), so those runs gave no value.
   Fix: the quantizer bench ramps the supply from zero in 5 ns and starts with uic, inside its first warm-up cycle. Both samples then gave 14 correct decisions, but in the next whole run sample 14 stopped on a too small timestep during the ramp. With gear integration added, all 30 samples and the six common-mode runs completed, each with 14 correct decisions (rerun of that run's decks).
 
-Comparator offset above its budget (open)
-  The 30-sample run at slow estimates each comparator's offset from its preamp outputs at +-15 mV. The sigma over the samples is 1.35 to 2.44 mV by comparator, against the 2 mV that keeps the offsets' in-band harmonics near -76 dBc, and the latch's own offset is not in that estimate. Most of it is the pair (1.23 mV) divided by the 0.66 attenuation of the input capacitors. Every decision at 15 mV is still correct. Lower vb with a cascode on the pair, or larger input capacitors, are the candidates; the model rows will show whether it matters.
+Comparator offset above its budget
+  Cause: the 20 um2 preamp pair is 1.23 mV of sigma at its gates, and through the input capacitors' attenuation of 0.67 about 1.83 mV at the input, before the latch. The first cut's 30-sample run estimated 1.35 to 2.44 mV from the preamp outputs alone.
+  Fix: a 40 um2 pair, with two short dummies (drain and source tied) that connect each gate to the other side's drain and cancel most of the Miller capacitance, so the attenuation stays at 0.64. The 30-sample run at slow with trip points found through the latch gives 1.27 to 1.91 mV by comparator (README).
+
+StrongARM latch where a track-and-latch is specified
+  Cause: the first cut used a precharged StrongARM latch (design review D5).
+  Fix: the latch nodes follow the preamp through 0.5/1 um gates while p2 is high, and a cross-coupled NMOS (8/0.5 um) and PMOS (2/0.5 um) pair, whose supply switches are off in p2, regenerates when p2 falls.
+
+Previous decision leaked into the next
+  Cause: when tracking starts, the latch nodes' charge lands on the preamp outputs, and with the larger pair it had not decayed by the end of p2, so the trip point moved about 1.1 mV with the previous decision at slow.
+  Fix: half the load and tail resistance (units of 21.25 um), which keeps the gain near 7.7 at twice the current. The trip point now moves about 0.05 mV.
+
+Slow regeneration at slow
+  Cause: a 4/1 um latch pair did not resolve 0.25 to 0.5 mV at the input within 1.9 ns.
+  Fix: 8/0.5 um, the same area, with an 8 um tail switch: 1.37 to 1.5 ns.
+
+SR latch set and reset at once
+  Cause: while tracking, the latch nodes sit at the preamp's level, which drove both inputs of the SR latch low.
+  Fix: the SR latch is loaded through two NAND gates only while p1 is high, so th now changes early in p1 rather than in the gap after p2.
+
+Quantizer bench: ladder start-up and reference resistance
+  Cause: in the first cycle at slow the ladder taps were still 26 mV off from the cold start, which skewed the decisions at 15 mV, and the ladder's 30 uA across each 50 ohm reference source read as 1.4 mV of offset at the outer comparators.
+  Fix: two warm-up cycles, and thresholds taken from the reference voltages at the ladder's ends. Each comparator now has its own input, and a binary search over eight cycles finds its trip point to 0.25 mV.
+
+Loop benches with the track-and-latch
+  Cause: in the p1 state the latches of the quantizer that loads y are regenerative, and ota2_loop's operating point searched for minutes at slow.
+  Fix: the p1 copy's operating point is started on one side of each latch (.nodeset).
 
 Sampler
 -------
@@ -120,7 +145,7 @@ Loop stuck at code 3
   Cause: the logic in d_cosim stopped seeing changes on its inputs, so sel froze and the integrators saturated. The inputs reached the logic again only when their digital nodes had a second receiver. The cause inside ngspice was not found. Separately, the stock vlnggen shim frees its Verilator context at the end of setup and runs the model on a dangling context.
   Fix: a bridge that records the logic's inputs as a second receiver, and the project's own shim, which keeps the context for the model's lifetime.
 
-First integrator settles in 21.3 ns at slow (unmet)
+First integrator settles in 21.3 ns at slow (first measurement, superseded)
   int1_step measures the x1 error against its value at the end of p2. At slow the error passes zero at 14 ns, overshoots by 1 mV (0.35% of the 0.29 V step) and decays with a time constant of 3 to 4 ns, so the last 0.1% crossing comes at 21 ns against 20. Typical (13.9 ns) and fast (8.2 ns) meet the row. Five attempts are recorded, all at slow:
 
   1. First cut, measured after 10 cycles: 22.8 ns, with the summing nodes at 0.389 V and 0.19 V on the input tail.
@@ -129,4 +154,65 @@ First integrator settles in 21.3 ns at slow (unmet)
   4. x1's common mode moved from 0.54 to 0.5 V (vcmo), because a 40/80 um transmission gate measured 0.65 kohm at 0.55 V but 21 kohm at 0.65 V at slow: 21.4 ns.
   5. vcmo decoupling raised from 2 to 9.6 pF, to rule out the references: vcmo moved 6 mV over the window and vcmi and vcm less than 1 mV, and the time stayed at 21.4 ns, so the change was taken out again.
 
-  The tail comes with a 3 to 5 mV common-mode drift of the summing nodes and both x1 sides during p2, so a common-mode to differential conversion through the unequal resistance of the two x1 gates (one side near 0.62 V, the other near 0.40 V) is the likely cause, with the current mirror's pole-zero doublet as the other candidate. Neither was confirmed. Bootstrapped switches at the integrator outputs, as in the reference design's integrators, are the next step.
+  The tail comes with a 3 to 5 mV common-mode drift of the summing nodes and both x1 sides during p2, so a common-mode to differential conversion through the unequal resistance of the two x1 gates (one side near 0.62 V, the other near 0.40 V) is the likely cause, with the current mirror's pole-zero doublet as the other candidate. Neither was confirmed. Bootstrapped switches at the integrator outputs, as in the reference design's integrators, were named as the next step. The measurement itself was later found to understate the time (next section).
+
+Corners, the coefficients and the drawn first integrator
+--------------------------------------------------------
+
+Transmission gates in their dead zone at slow
+  Cause: at slow (ss, 1.08 V, -40 C) a transmission gate's resistance peaks at a level that depends on its finger width (narrow-width effect), measured with 1 mV across: one 40 um finger is 0.25 kohm at 0.5 V but 22 kohm at 0.65 V and 132 kohm at 0.7 V, and a 1 um finger is 59 kohm at 0.5 V and 115 kohm at 0.55 V. C2 sampled x1 (0.44 to 0.56 V) through 1/2 um gates, and the x1, CF1 and Cp gates were single 40 um fingers that x1 crossed in a large step (design review D1).
+  Fix: every wide gate in the signal path is drawn in fingers of 5 um or less (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties of Cs, Cp and C2 are 4/8 um. lofas_tgate takes a finger count for this.
+
+int1_step measured against a moving value
+  Cause: the error was taken against x1 at the end of p2, and at slow x1 was still moving there (design review D4). With the measured p2 held for 150 ns and the settled value taken over its last 10 ns, the slow figure of the first cut is 57.2 ns, not 21.4 ns.
+  Fix: the held p2 and the measurement in scripts/int1_step_post.tcl. The row is unmet at slow (next entry).
+
+Slow tail of the first integrator at slow (unmet)
+  Cause, in part: the 0.5/1 um switches of lofas_cmfb1 let its refresh capacitors follow a large output step with a 20 to 30 ns tail, and the common-mode control that rode on them reached x1 through the unequal output impedances at large swing. Widening them to 4/8 um took int1_step at slow from 57.2 to 42.9 ns. A tail of 0.2 to 0.4 mV with a time constant near 40 ns remains, which stays with the second integrator, the CMFB and the references made ideal, so its source is inside the first integrator's network with OTA1 and was not found. Five attempts are recorded in doc/attempts (int1_settling_1 to _5). The row stays in signoff/pending.
+
+OTA1's phase-1 margin with the real integrator
+  Cause: with the loop bench on the real lofas_int1, a static p1d leaves the bootstrap capacitors uncharged, so the input switches sat at a gate of vdd instead of vin + vdd, Cs hung on the summing node through several kohm, and the p1 margin read 54.7 degrees at slow.
+  Fix: the bench holds vdd across each bootstrap capacitor in the p1 state (a source across the capacitor's plates), as it carries through p1. The slow p1 margin then reads 64.8 degrees.
+
+OTA2 with OTA1's lengths
+  Cause: scaled as a copy of OTA1 (0.6 um mirror, 0.8 um cascodes, half the widths), OTA2's p1 margin in the real second integrator was 54.7 degrees at fast, because its p1 loop crosses near 230 MHz (design review D9).
+  Fix: none; the shorter mirror and cascodes are kept, with the reason in the cell.
+
+Coefficients bench without an operating point
+  Cause: with the quantizer on y, the run found no operating point (its latches), and started from a supply ramp it would have run for about 26 minutes at slow.
+  Fix: the coefficients bench loads y with nothing, and the second integrator's settling into the quantizer's input capacitors is not in its figures.
+
+Loop benches under the drawn leaves' own configurations
+  Cause: a configuration of kind analog lists only its own leaf, so the other cells that ota1_loop and int1_step use were missing ("unknown subckt lofas_ladder", then lofas_bias and lofas_clk).
+  Fix: the decks include every leaf they use; signoff drops those copies where the cell is listed.
+
+Layout
+------
+
+DAC centroid on a 4 x 4 core
+  Cause: seven units on a half-integer grid always sum to an odd number of halves, so their centroid cannot sit at the array's centre.
+  Fix: a 3 x 5 core with a dummy at its centre inside the dummy ring.
+
+Single-finger devices misplaced
+  Cause: Magic's findlabel leaves the box where it was when a label is absent, and single-finger devices have no D0 or S1 labels.
+  Fix: the label names are chosen by finger count.
+
+Implant spacing with topc 0
+  Cause: the kit's MOS generator with topc 0 leaves pSD too close to the gate ends (pSD.i, pSD.j).
+  Fix: both rows of gate heads are kept, with a Metal1 bar over each.
+
+Broken rppd snake in the bootstrapped switch
+  Cause: the generator's snake draws its last head 0.13 um short of the body, with SalBlock over its contact (Rppd.a/b/e, Sal.e, pSD.n, and an open resistor in extraction).
+  Fix: 16 separate 5 um legs joined in series on Metal2, which adds about 2 kohm (5%) of heads. Magic also writes rppd without EXTBlock, so the script adds it to the GDS with the klayout module.
+
+Floating substrate under the DAC
+  Cause: with no substrate tap, extraction put about 94 fF on a floating node.
+  Fix: a substrate tap tied to vss. int1_step at typical moved from 13.87 to 12.82 ns.
+
+OTA1 mirror wiring
+  Cause: the first drawing put 84 fF on each mirror node and coupled it 16 fF to its cascode node, which acts across the mirror output like a Miller capacitance; the slow p1 margin fell by 4.1 degrees.
+  Fix: supply shield tracks between the mirror, cascode and output nodes, narrower Metal2, and the mirror in one row of 12 um fingers (60 fF on each mirror node).
+
+CMFB1 via pads and wire loads
+  Cause: 0.3 x 0.3 um landing pads in the via stacks were under the Metal3 and Metal4 minimum area, and LVS refused the schematic's ideal wire-load capacitor.
+  Fix: 0.4 x 0.4 um pads, and the drawn leaves carry no wire-load estimates.

@@ -106,14 +106,18 @@ proc coefficients::errors {fitted} {
     return $result
 }
 
-# the record's x1 and y at the end of every p2, in full scale
-proc coefficients::sample {path count full_scale} {
+# x1[n] and y[n] for n = first..last in full scale: each is read 1 ns before
+# the end of cycle n - 1, whose p2 made it
+proc coefficients::sample {path first last full_scale} {
     variable period
+    if {$first < 1} {
+        error "x1\[$first\] lies before the record"
+    }
     lassign [settling::read_pairs $path] x1_wave y_wave
     set x1 {}
     set y {}
-    for {set n 0} {$n <= $count} {incr n} {
-        set t [expr {$n * $period + 49e-9}]
+    for {set n $first} {$n <= $last} {incr n} {
+        set t [expr {$n * $period - 1e-9}]
         lappend x1 [expr {[settling::value_at $x1_wave $t] / $full_scale}]
         lappend y [expr {[settling::value_at $y_wave $t] / $full_scale}]
     }
@@ -186,8 +190,8 @@ proc coefficients::main {} {
     set deck [string map [list "\n.control\n" "\n[join $sources \n]\n\n.control\n"] $deck]
     spice::run $env(SIGNOFF_DIR) $deck coefficients
 
-    lassign [sample [file join $env(SIGNOFF_DIR) coefficients_states.txt] [expr {$warm + $measured}] $full_scale] x1 y
-    set fitted [fit [lrange $x1 $warm end] [lrange $y $warm end] [lrange $inputs $warm end] [lrange $levels $warm end]]
+    lassign [sample [file join $env(SIGNOFF_DIR) coefficients_states.txt] $warm [expr {$warm + $measured}] $full_scale] x1 y
+    set fitted [fit $x1 $y [lrange $inputs $warm end] [lrange $levels $warm end]]
     dict for {name pair} $fitted {
         lassign $pair positive negative
         puts [format "%s_high = %.5f" $name $positive]

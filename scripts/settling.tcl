@@ -1,5 +1,7 @@
 # step settling of a sampled waveform, as the first integrator's bench writes it
 
+source [file join [file dirname [file normalize [info script]]] records.tcl]
+
 namespace eval settling {}
 
 # wrdata's "time x1 time ck2" rows, as two lists of {time value} pairs
@@ -7,31 +9,14 @@ proc settling::read_pairs {path} {
     if {![file exists $path]} {
         error "no waveform file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set signal {}
     set clock {}
     set number 0
-    foreach line [split $text \n] {
+    foreach row [records::numbers $path 4] {
         incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 4} {
-            error "$path line $number does not hold four numbers: $line"
-        }
-        foreach field $line {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] ||
-                [string match -nocase *inf* $field]} {
-                error "$path line $number does not hold four numbers: $line"
-            }
-        }
-        lassign $line time value clock_time clock_value
+        lassign $row time value clock_time clock_value
         if {$time != $clock_time} {
-            error "$path line $number: the two columns of time differ"
+            error "$path row $number: the two columns of time differ"
         }
         lappend signal [list $time $value]
         lappend clock [list $time $clock_value]

@@ -1,4 +1,5 @@
 package require math::fourier
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 namespace eval spectrum {}
 
@@ -7,28 +8,9 @@ proc spectrum::read_samples {path} {
     if {![file exists $path]} {
         error "no sample file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set samples {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[catch {llength $line}]} {
-            error "$path line $number is not a list of numbers: $line"
-        }
-        foreach field $line {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] ||
-                [string match -nocase *inf* $field]} {
-                error "$path line $number is not a list of numbers: $line"
-            }
-        }
-        lappend samples [expr {double([lindex $line end])}]
+    foreach row [records::numbers $path] {
+        lappend samples [expr {double([lindex $row end])}]
     }
     if {[llength $samples] == 0} {
         error "$path holds no samples"

@@ -111,14 +111,14 @@ test garbled-record {a nan in the waveform fails} {
     set channel [open $path w]
     puts $channel "0 0.1 0 0.2\n1e-9 nan 1e-9 0.2\n2e-9 0.1 2e-9 0.2"
     close $channel
-    list [catch {coefficients::sample $path 1 0.6} message] [string match "*four numbers*" $message]
+    list [catch {coefficients::sample $path 1 1 0.6} message] [string match "*not a list of numbers*" $message]
 } {1 1}
 
 test missing-record {no waveform file fails} {
-    list [catch {coefficients::sample [file join $scratch nowhere.txt] 1 0.6} message] [string match "no waveform file*" $message]
+    list [catch {coefficients::sample [file join $scratch nowhere.txt] 1 1 0.6} message] [string match "no waveform file*" $message]
 } {1 1}
 
-test sampled {x1 and y are read at the end of every p2, in full scale} {
+test sampled {x1[n] and y[n] are read 1 ns before the end of cycle n - 1, in full scale} {
     set path [file join $scratch ramp.txt]
     set channel [open $path w]
     for {set k 0} {$k <= 200} {incr k} {
@@ -126,9 +126,13 @@ test sampled {x1 and y are read at the end of every p2, in full scale} {
         puts $channel "$t [expr {$t * 1e6}] $t [expr {-$t * 1e6}]"
     }
     close $channel
-    lassign [coefficients::sample $path 2 0.5] x1 y
-    list [format %.4f [lindex $x1 0]] [format %.4f [lindex $x1 2]] [format %.4f [lindex $y 1]]
-} {0.0980 0.2980 -0.1980}
+    lassign [coefficients::sample $path 1 3 0.5] x1 y
+    list [llength $x1] [format %.4f [lindex $x1 0]] [format %.4f [lindex $x1 2]] [format %.4f [lindex $y 1]]
+} {3 0.0980 0.2980 -0.1980}
+
+test before-record {x1[0] lies before the record} {
+    list [catch {coefficients::sample nowhere 0 3 0.5} message] $message
+} {1 {x1[0] lies before the record}}
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,38 @@
+# numeric text files as the benches write them (wrdata columns, bare lists)
+
+namespace eval records {}
+
+# every non-empty line as a list of numbers, all lines of width numbers when
+# width is given; nan, inf and anything else unparsed fail
+proc records::numbers {path {width ""}} {
+    if {![file exists $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count]} {
+            error "$path line $number is not a list of numbers: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] ||
+                [string match -nocase *inf* $field]} {
+                error "$path line $number is not a list of numbers: $line"
+            }
+        }
+        if {$width ne "" && $count != $width} {
+            error "$path line $number holds $count numbers, not $width: $line"
+        }
+        lappend rows $line
+    }
+    return $rows
+}
