@@ -2,7 +2,6 @@ ota2 loop gain in the second integrator, phase 1 and phase 2 states
 
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
-.include ../cells/lofas_quant.spice
 .include ../cells/lofas_tgate.spice
 .include ../cells/lofas_clk.spice
 .include ../cells/lofas_bias.spice
@@ -14,12 +13,11 @@ ota2 loop gain in the second integrator, phase 1 and phase 2 states
 .include ../cells/lofas_cmfb1.spice
 .include ../cells/lofas_ota2.spice
 .include ../cells/lofas_cmfb2.spice
-.include ../cells/lofas_cmp.spice
 
 * both integrators as in the core, with the phases held at static levels:
 * ph1 ph1b ph1d ph1db ph2 ph2b are that state's phases, sel its dac code,
 * and s2p s2n cmfb (network) meet amp_s2p amp_s2n amp_cmfb (ota2) through
-* the probes outside; the quantizer loads y
+* the probes outside
 .subckt state vdd vss vrefp vrefn vcm inp inn ph1 ph1b ph1d ph1db ph2 ph2b
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + s2p s2n amp_s2p amp_s2n cmfb amp_cmfb yp yn
@@ -34,8 +32,16 @@ xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1b ph1d ph1d
 + nbias ncas pbias pcas sump sumn sump sumn cm1 cm1 outp outn lofas_int1
 xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias ncas pbias pcas
 + s2p s2n amp_s2p amp_s2n cmfb amp_cmfb lofas_int2
-xquant vdd vss yp yn vrefp vrefn vrefp ph1 ph1b ph1d ph1db ph2 ph2b th0 th1 th2 th3 th4 th5 th6 vcm
-+ lofas_quant
+
+* the seven comparators' inputs on each side of y, lumped: 7 x 6/6 um gates
+* into 7 x 108 fF (294 fF in series with the preamp gate) in p2; the real
+* quantizer's latches gave this deck no operating point within minutes
+xqtp yp qp ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
+xqtn yn qn ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
+xqcp qp vcm cap_cmim w=22.4u l=22.4u
+xqcn qn vcm cap_cmim w=22.4u l=22.4u
+rqp qp vcm 10meg
+rqn qn vcm 10meg
 
 * dc paths for nodes that only switched charge sets, poles below 5 kHz
 rsump sump vcmi 10meg
@@ -75,15 +81,6 @@ xph1 vdd 0 vrefp vrefn vcm inp inn on off on off off on on on on on off off off
 vboostp xph1.xint1.xbootp.top xph1.xint1.xbootp.bottom {vdd}
 vboostn xph1.xint1.xbootn.top xph1.xint1.xbootn.bottom {vdd}
 
-* the comparators' latches regenerate in p1, so the operating point starts
-* on one side of each
-.nodeset v(xph1.xquant.xc1.lp)={vdd} v(xph1.xquant.xc1.ln)=0
-.nodeset v(xph1.xquant.xc2.lp)={vdd} v(xph1.xquant.xc2.ln)=0
-.nodeset v(xph1.xquant.xc3.lp)={vdd} v(xph1.xquant.xc3.ln)=0
-.nodeset v(xph1.xquant.xc4.lp)={vdd} v(xph1.xquant.xc4.ln)=0
-.nodeset v(xph1.xquant.xc5.lp)={vdd} v(xph1.xquant.xc5.ln)=0
-.nodeset v(xph1.xquant.xc6.lp)={vdd} v(xph1.xquant.xc6.ln)=0
-.nodeset v(xph1.xquant.xc7.lp)={vdd} v(xph1.xquant.xc7.ln)=0
 
 * phase 2 state
 xph2 vdd 0 vrefp vrefn vcm inp inn off on off on on off on on on on off off off

@@ -100,8 +100,8 @@ Quantizer bench: ladder start-up and reference resistance
   Fix: two warm-up cycles, and thresholds taken from the reference voltages at the ladder's ends. Each comparator now has its own input, and a binary search over eight cycles finds its trip point to 0.25 mV.
 
 Loop benches with the track-and-latch
-  Cause: in the p1 state the latches of the quantizer that loads y are regenerative, and ota2_loop's operating point searched for minutes at slow.
-  Fix: the p1 copy's operating point is started on one side of each latch (.nodeset).
+  Cause: in the p1 state the latches of the quantizer that loaded y are regenerative, and ota2_loop's operating point searched for minutes at slow; started on one side of each latch (.nodeset), it still failed its gmin stepping at every ac run and settled at another operating point.
+  Fix: ota2_loop loads y with the comparators' inputs lumped (their 6/6 um gates and 108 fF each, seven a side, connected in p2), not with the quantizer itself.
 
 Sampler
 -------

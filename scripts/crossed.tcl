@@ -20,7 +20,6 @@ set runs {
     {quantizer ycm=0.49}
     {quantizer ycm=0.59}
     {int1_step {}}
-    {coefficients {}}
 }
 set output [file join $root build crossed]
 
