@@ -54,7 +54,7 @@ tolerance: cosim layout
 	tclsh scripts/tolerance.tcl
 
 # every configuration side by side, each verdict printed whole after all end
-CONFIGS := lofas lofas_ota1 lofas_cmfb1 lofas_boot lofas_dac
+CONFIGS := $(notdir $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 signoff: cosim layout
 	mkdir -p $(BUILD)/verdicts

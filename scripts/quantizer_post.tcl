@@ -102,7 +102,10 @@ proc quantizer::min_preamp {records} {
 }
 
 # midpoint between the highest input decided low and the lowest decided high,
-# from th just before the next p2
+# from th just before the next p2, as {offset found}. A trip point beyond the
+# search (decided one way at every input, or bracketed only by a warm-up
+# input) is given as the bound that the search reached, with found = 0; a
+# wide bracket across zero means the search itself went wrong, and fails
 proc quantizer::offset {records comparator} {
     variable widest_bracket
     set low ""
@@ -118,24 +121,38 @@ proc quantizer::offset {records comparator} {
         }
     }
     if {$low eq ""} {
-        error "comparator $comparator decided high at every input"
+        return [list $high 0]
     }
     if {$high eq ""} {
-        error "comparator $comparator decided low at every input"
+        return [list $low 0]
     }
-    if {abs($high - $low) > $widest_bracket} {
+    if {$high < $low} {
+        error "comparator $comparator decided high at $high mV but low at $low mV"
+    }
+    if {$high - $low > $widest_bracket} {
+        if {$low >= 0} {
+            return [list $low 0]
+        }
+        if {$high <= 0} {
+            return [list $high 0]
+        }
         error "comparator $comparator: trip point only known to lie between $low and $high mV"
     }
-    return [expr {($low + $high) / 2.0}]
+    return [list [expr {($low + $high) / 2.0}] 1]
 }
 
+# {offsets found}: every comparator's offset, and how many trip points lay
+# within the search
 proc quantizer::offsets {records} {
     variable comparators
     set result {}
+    set found 0
     for {set comparator 1} {$comparator <= $comparators} {incr comparator} {
-        lappend result [offset $records $comparator]
+        lassign [offset $records $comparator] value inside
+        lappend result $value
+        incr found $inside
     }
-    return $result
+    return [list $result $found]
 }
 
 proc quantizer::largest {values} {
@@ -157,7 +174,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set records [quantizer::read_cycles [file join $env(SIGNOFF_DIR) quantizer_cycles.txt]]
         set correct [quantizer::correct $records]
         set preamp [quantizer::min_preamp $records]
-        set offsets [quantizer::offsets $records]
+        lassign [quantizer::offsets $records] offsets found
         set largest [quantizer::largest $offsets]
     } message]} {
         puts stderr "quantizer_post: $message"
@@ -169,6 +186,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "offset_mv_%d = %.3f" $comparator $value]
     }
     puts "correct = $correct"
+    puts "trips_found = $found"
     puts [format "min_preamp_mv = %.2f" $preamp]
     puts [format "max_offset_mv = %.3f" $largest]
 }

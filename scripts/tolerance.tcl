@@ -6,13 +6,16 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts meancode.tcl]
 
-set at dc_in=0.5,-0.5
-set normal [exec signoff sim signoff/lofas.toml modulator --corner typical --at $at 2>@1 &]
-set ::env(LOFAS_KIT_TOLERANCES) 1
-set tight [exec signoff sim corners/tolerance.toml modulator --corner typical --at $at 2>@1 &]
-foreach job [list $normal $tight] {
-    while {[file isdirectory /proc/$job]} {
-        after 10000
+# "compare" reads the runs already made
+if {[lindex $argv 0] ne "compare"} {
+    set at dc_in=0.5,-0.5
+    set normal [exec signoff sim signoff/lofas.toml modulator --corner typical --at $at 2>@1 &]
+    set ::env(LOFAS_KIT_TOLERANCES) 1
+    set tight [exec signoff sim corners/tolerance.toml modulator --corner typical --at $at 2>@1 &]
+    foreach job [list $normal $tight] {
+        while {[file isdirectory /proc/$job]} {
+            after 10000
+        }
     }
 }
 
@@ -20,7 +23,7 @@ set failed 0
 foreach dc_in {0.5 -0.5} {
     set logs {}
     foreach name {lofas tolerance} {
-        set found [glob -nocomplain [file join build signoff $name.sim.modulator spec modulator *dc_in=$dc_in* modulator.log]]
+        set found [glob -nocomplain [file join build signoff $name.sim.modulator spec modulator *dc_in_$dc_in modulator.log]]
         if {[llength $found] != 1} {
             puts "dc_in = $dc_in: no single modulator log of the $name run"
             incr failed

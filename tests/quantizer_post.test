@@ -72,10 +72,61 @@ test largest-order {largest magnitude picked wherever it stands} {
     list [quantizer::largest {0.5 -3.0 2.0}] [quantizer::largest {2.0 0.5 -3.0}] [quantizer::largest {-3.0 2.0 0.5}]
 } {3.0 3.0 3.0}
 
-test unbracketed {a comparator stuck high has no trip point} {
+test unbracketed {a comparator stuck high: its lowest input as a bound, one decision lost, one trip not found} {
     lassign [post [file join $cases unbracketed]] code output
-    list $code [string match "*comparator 3 decided high at every input*" $output] [figure $output correct] [figure $output offset_mv_1]
-} {1 1 {} {}}
+    list $code [figure $output offset_mv_3] [figure $output correct] [figure $output trips_found] [figure $output max_offset_mv]
+} {0 -100.000 13 6 100.000}
+
+test stuck-low {the same comparator stuck low: its highest input as the bound} {
+    set folder [file join [tcltest::temporaryDirectory] quantizer_post_low.[pid]]
+    file mkdir $folder
+    set source [open [file join $cases unbracketed quantizer_cycles.txt] r]
+    set target [open [file join $folder quantizer_cycles.txt] w]
+    foreach line [split [string trimright [read $source]] \n] {
+        if {[lindex $line 0] == 3} {
+            set line [lreplace $line 4 6 0 0 0]
+        }
+        puts $target $line
+    }
+    close $source
+    close $target
+    lassign [post $folder] code output
+    file delete -force $folder
+    list $code [figure $output offset_mv_3] [figure $output correct] [figure $output trips_found]
+} {0 100.000 13 6}
+
+# comparator 3 rewritten at run time: low below a threshold, high above it
+proc rewritten {name decide} {
+    global cases
+    set folder [file join [tcltest::temporaryDirectory] quantizer_post_$name.[pid]]
+    file mkdir $folder
+    set source [open [file join $cases unbracketed quantizer_cycles.txt] r]
+    set target [open [file join $folder quantizer_cycles.txt] w]
+    foreach line [split [string trimright [read $source]] \n] {
+        if {[lindex $line 0] == 3} {
+            set bit [apply [list input $decide] [lindex $line 2]]
+            set line [lreplace $line 4 6 $bit $bit $bit]
+        }
+        puts $target $line
+    }
+    close $source
+    close $target
+    return $folder
+}
+
+test beyond-search {a trip point bracketed only by the warm-up input: the search's reach as the bound} {
+    set folder [rewritten beyond {expr {$input >= 100 ? 1 : 0}}]
+    lassign [post $folder] code output
+    file delete -force $folder
+    list $code [figure $output offset_mv_3] [figure $output trips_found]
+} {0 15.000 6}
+
+test not-monotonic {high at -16 mV but low at +15 mV fails} {
+    set folder [rewritten crossed {expr {$input == -16 || $input >= 100 ? 1 : 0}}]
+    lassign [post $folder] code output
+    file delete -force $folder
+    list $code [string match "*decided high at -16* but low at 15*" $output] [figure $output correct]
+} {1 1 {}}
 
 test missing {no cycle file} {
     lassign [post [file join $cases missing]] code output
