@@ -1,9 +1,11 @@
 # runs each block's shortest bench at the crossed corners of
 # corners/crossed.toml and writes the table in doc/crossed_corners.rst;
-# every bench and corner is its own job in its own folder, six at a time
+# every bench and corner is its own job in its own folder, six at a time;
+# a job whose result file is already there is not run again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts jobs.tcl]
 
 set corners {ss_low_hot ff_low_hot ff_high_cold sf_low_cold sf_low_hot fs_low_cold fs_low_hot
     ss_passives_fast ff_passives_slow}
@@ -58,20 +60,25 @@ if {[lindex $argv 0] eq "job"} {
 
 file mkdir $output
 set queue {}
+set paths {}
 set k 0
 foreach run $runs {
     lassign $run bench at
     foreach corner $corners {
-        lappend queue [list $bench $at $corner [file join $output job$k.txt]]
+        set path [file join $output job$k.txt]
+        if {[file exists $path] && [file size $path] > 0} {
+            lappend paths $path
+        } else {
+            lappend queue [list $bench $at $corner $path]
+        }
         incr k
     }
 }
-set paths {}
 set running {}
 while {[llength $queue] > 0 || [llength $running] > 0} {
     set still {}
     foreach job $running {
-        if {[file isdirectory /proc/$job]} {
+        if {[jobs::alive $job]} {
             lappend still $job
         }
     }

@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts jobs.tcl]
 source [file join $root scripts meancode.tcl]
 
 # "compare" reads the runs already made
@@ -13,7 +14,7 @@ if {[lindex $argv 0] ne "compare"} {
     set ::env(LOFAS_KIT_TOLERANCES) 1
     set tight [exec signoff sim corners/tolerance.toml modulator --corner typical --at $at 2>@1 &]
     foreach job [list $normal $tight] {
-        while {[file isdirectory /proc/$job]} {
+        while {[jobs::alive $job]} {
             after 10000
         }
     }
