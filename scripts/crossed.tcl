@@ -14,8 +14,8 @@ set parallel 6
 # bench, and the at values of its rows
 set runs {
     {int1_step {}}
-    {sampler {vpp=0.85,fin=585937.5}}
-    {sampler {vpp=1.2,fin=585937.5}}
+    {sampler vpp=0.85}
+    {sampler vpp=1.2}
     {quantizer {}}
     {quantizer ycm=0.49}
     {quantizer ycm=0.59}
