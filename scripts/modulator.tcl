@@ -26,15 +26,15 @@ if {![file exists $cosim]} {
 
 set deck [spice::compose [file join $root benches modulator.sp] $root \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parents [list dc_in $dc_in]]
-# the tolerance record (make tolerance) drops the deck's loose tolerances, so
-# the run takes the header's reltol and ngspice's default trtol
+# the tolerance record (make tolerance) runs at ngspice's default reltol and
+# trtol in place of the deck's loose ones
 set loose ".option method=gear reltol=5e-3 trtol=20"
 if {[info exists env(LOFAS_KIT_TOLERANCES)]} {
     if {[string first $loose $deck] < 0} {
         puts stderr "modulator: the deck has no line '$loose' to drop"
         exit 2
     }
-    set deck [string map [list $loose ".option method=gear"] $deck]
+    set deck [string map [list $loose ".option method=gear reltol=1e-3 trtol=7"] $deck]
 }
 set log [spice::run $run_dir $deck modulator]
 
