@@ -18,9 +18,10 @@ Figures
   the same, and the second integrator replaced by
   700 fF per side with y held at zero                  31.3
   the same, with OTA1 scaled by 1.5                    29.4
+  Cp's short and ties and the DAC shorts widened       45.6
   ==================================================== =========
 
-  In every case a tail of 0.2 to 0.4 mV with a 35 to 40 ns time constant remained.
+  In every case a tail of 0.2 to 0.4 mV with a 35 to 40 ns time constant remained. The last line was run later on the design of commit 4933cd2 (with C2 at 287 fF and the track-and-latch comparator), with layouts set aside.
 
 Run
   ``signoff sim signoff/lofas.toml int1_step --corner slow`` in scratch copies of the work tree after commit c9ae0d2.
