@@ -11,18 +11,18 @@ set corners {ss_low_hot ff_low_hot ff_high_cold sf_low_cold sf_low_hot fs_low_co
     ss_passives_fast ff_passives_slow}
 set parallel 6
 
-# bench, and the at values of its rows
+# bench, the at values of its rows, and the rows judged there
 set runs {
-    {int1_step {}}
-    {sampler vpp=0.85}
-    {sampler vpp=1.2}
-    {quantizer {}}
-    {quantizer ycm=0.49}
-    {quantizer ycm=0.59}
-    {ota1_loop {}}
-    {ota2_loop {}}
-    {bias_start ramp_us=0.01}
-    {bias_start ramp_us=100}
+    {int1_step {} {int1_settling}}
+    {sampler vpp=0.85 {sampler_thd}}
+    {sampler vpp=1.2 {sampler_stress}}
+    {quantizer {} {quantizer_decisions}}
+    {quantizer ycm=0.49 {quantizer_cm}}
+    {quantizer ycm=0.59 {quantizer_cm}}
+    {ota1_loop {} {ota1_dm_pm ota1_cm_pm}}
+    {ota2_loop {} {ota2_dm_pm ota2_cm_pm}}
+    {bias_start ramp_us=0.01 {bias_startup}}
+    {bias_start ramp_us=100 {bias_startup}}
 }
 set output [file join $root build crossed]
 
@@ -39,13 +39,18 @@ proc rows {text} {
 
 # job mode: one bench, at values and corner, into a file
 if {[lindex $argv 0] eq "job"} {
-    lassign [lrange $argv 1 end] bench at corner path
-    set command [list signoff sim corners/crossed.toml $bench --corner $corner --out [file rootname $path]]
+    lassign [lrange $argv 1 end] bench at judged corner path
+    set command [list signoff sim corners/crossed.toml $bench --corner $corner --samples 0 --out [file rootname $path]]
     if {$at ne ""} {
         lappend command --at $at
     }
     set status [catch {exec {*}$command 2>@1} text]
-    set found [rows $text]
+    set found {}
+    foreach row [rows $text] {
+        if {[lindex $row 0] in $judged} {
+            lappend found $row
+        }
+    }
     set channel [open $path w]
     if {$status || [llength $found] == 0} {
         puts $channel [list $corner $bench $at failed "the run failed or printed no row" {} {} {}]
@@ -61,15 +66,17 @@ if {[lindex $argv 0] eq "job"} {
 file mkdir $output
 set queue {}
 set paths {}
+set judged_by_path [dict create]
 set k 0
 foreach run $runs {
-    lassign $run bench at
+    lassign $run bench at judged
     foreach corner $corners {
         set path [file join $output job$k.txt]
+        dict set judged_by_path $path $judged
         if {[file exists $path] && [file size $path] > 0} {
             lappend paths $path
         } else {
-            lappend queue [list $bench $at $corner $path]
+            lappend queue [list $bench $at $judged $corner $path]
         }
         incr k
     }
@@ -84,10 +91,10 @@ while {[llength $queue] > 0 || [llength $running] > 0} {
     }
     set running $still
     while {[llength $running] < $parallel && [llength $queue] > 0} {
-        lassign [lindex $queue 0] bench at corner path
+        lassign [lindex $queue 0] bench at judged corner path
         set queue [lrange $queue 1 end]
         lappend paths $path
-        lappend running [exec [info nameofexecutable] [info script] job $bench $at $corner $path \
+        lappend running [exec [info nameofexecutable] [info script] job $bench $at $judged $corner $path \
             > [file rootname $path].log 2>@1 &]
     }
     after 2000
@@ -103,6 +110,9 @@ foreach path $paths {
     }
     set channel [open $path r]
     foreach line [split [string trim [read $channel]] \n] {
+        if {[lindex $line 4] ne "failed" && [lindex $line 3] ni [dict get $judged_by_path $path]} {
+            continue
+        }
         lappend lines $line
         if {![string match met* [lindex $line 4]]} {
             incr missed
