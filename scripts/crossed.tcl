@@ -44,7 +44,8 @@ if {[lindex $argv 0] eq "job"} {
     if {$at ne ""} {
         lappend command --at $at
     }
-    set status [catch {exec {*}$command 2>@1} text]
+    # a missed row makes signoff exit non-zero, so only a run with no row fails
+    catch {exec {*}$command 2>@1} text
     set found {}
     foreach row [rows $text] {
         if {[lindex $row 0] in $judged} {
@@ -52,7 +53,7 @@ if {[lindex $argv 0] eq "job"} {
         }
     }
     set channel [open $path w]
-    if {$status || [llength $found] == 0} {
+    if {[llength $found] == 0} {
         puts $channel [list $corner $bench $at failed "the run failed or printed no row" {} {} {}]
     }
     foreach row $found {
