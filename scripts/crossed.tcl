@@ -1,6 +1,6 @@
 # runs each block's shortest bench at the crossed corners of
 # corners/crossed.toml and writes the table in doc/crossed_corners.rst;
-# every bench and corner is its own job in its own folder, six at a time;
+# every bench and corner is its own job in its own folder, five at a time;
 # a job whose result file is already there is not run again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,7 +9,7 @@ source [file join $root scripts jobs.tcl]
 
 set corners {ss_low_hot ff_low_hot ff_high_cold sf_low_cold sf_low_hot fs_low_cold fs_low_hot
     ss_passives_fast ff_passives_slow}
-set parallel 6
+set parallel 5
 
 # bench, the at values of its rows, and the rows judged there
 set runs {
@@ -82,6 +82,16 @@ foreach run $runs {
         incr k
     }
 }
+# "table" writes the table from the results there are, the rest listed as not run
+set not_run {}
+if {[lindex $argv 0] eq "table"} {
+    foreach job $queue {
+        lassign $job bench at judged corner
+        lappend not_run [list $corner $bench $at [join $judged ", "] {not run} {} {} {}]
+    }
+    set queue {}
+}
+
 set running {}
 while {[llength $queue] > 0 || [llength $running] > 0} {
     set still {}
@@ -122,6 +132,7 @@ foreach path $paths {
     close $channel
 }
 
+set lines [concat $lines $not_run]
 set table [open [file join $root doc crossed_corners.rst] w]
 puts $table "Crossed corners\n==============="
 puts $table ""
@@ -131,7 +142,9 @@ puts $table ".. list-table::\n   :header-rows: 1\n"
 puts $table "   * - Corner\n     - Bench\n     - At\n     - Row\n     - Value\n     - Limit\n     - Status"
 foreach line $lines {
     lassign $line corner bench at name state value unit limit
+    # sim names the netlist mode, but the drawn leaves are extracted here
+    regsub { on the schematic$} $state {} state
     puts $table "   * - $corner\n     - $bench\n     - $at\n     - $name\n     - $value $unit\n     - $limit\n     - $state"
 }
 close $table
-puts "crossed corners: [llength $lines] rows, $missed not met; doc/crossed_corners.rst written"
+puts "crossed corners: [llength $lines] rows, $missed not met or failed; doc/crossed_corners.rst written"
