@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - moderate
      - int1_step took the error against x1 at the end of p2, which at slow is still moving, so the settling time was understated.
      - The measured p2 is held for 150 ns, the settled value is the mean of the last 10 ns, and the figure is the last exit from the 0.1% band after ck2 rises, worked out in scripts/int1_step_post.tcl.
-     - int1_settling
+     - int1_settling, unmet at slow (42.7 ns) and pending, with five recorded attempts
    * - D5
      - serious
      - The comparator's latch was a StrongARM, where a track-and-latch after the resistor-loaded preamplifier is specified.
@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - D7
      - moderate
      - The modulator bench runs at reltol 5e-3 and trtol 20, and had been compared with tighter tolerances over its first 500 ns only.
-     - A recorded run of each DC input at typical with the header's reltol (1e-4) and ngspice's default trtol, every code compared (make tolerance).
-     - a record in doc/notes.rst
+     - A recorded run of each DC input at typical with ngspice's default reltol and trtol, every code compared with the bench's own run (make tolerance).
+     - a record in doc/notes.rst, not made yet and listed in signoff/pending (review_d7)
    * - D8
      - note
      - The comparator offset was estimated from the preamp outputs alone, without the latch.

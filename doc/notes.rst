@@ -182,6 +182,14 @@ Coefficients bench without an operating point
   Cause: with the quantizer on y, the run found no operating point (its latches), and started from a supply ramp it would have run for about 26 minutes at slow.
   Fix: the coefficients bench loads y with nothing, and the second integrator's settling into the quantizer's input capacitors is not in its figures.
 
+Modulator runs over their time-out
+  Cause: with the extracted leaves and the track-and-latch comparators a modulator run takes about 20 CPU minutes, and in the sign-off run on commit 145f2d1, with other simulations sharing the machine, all six reached the bench's 30-minute limit and gave no value.
+  Fix: the modulator bench's limit is 60 minutes. The run time itself is still over its goal (README).
+
+Kit-tolerance record too slow
+  Cause: the tolerance record (design review D7) first ran the modulator at the header's reltol of 1e-4, which was projected at over two hours a run.
+  Fix: it now runs at ngspice's default reltol (1e-3) and trtol (7). The record itself is not made yet.
+
 Loop benches under the drawn leaves' own configurations
   Cause: a configuration of kind analog lists only its own leaf, so the other cells that ota1_loop and int1_step use were missing ("unknown subckt lofas_ladder", then lofas_bias and lofas_clk).
   Fix: the decks include every leaf they use; signoff drops those copies where the cell is listed.
