@@ -9,7 +9,7 @@ source [file join $root scripts jobs.tcl]
 
 set corners {ss_low_hot ff_low_hot ff_high_cold sf_low_cold sf_low_hot fs_low_cold fs_low_hot
     ss_passives_fast ff_passives_slow}
-set parallel 5
+set parallel [expr {[info exists env(CROSSED_PARALLEL)] ? $env(CROSSED_PARALLEL) : 5}]
 
 # bench, the at values of its rows, and the rows judged there
 set runs {
