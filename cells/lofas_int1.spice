@@ -36,9 +36,9 @@ xcsnt sumn csbn cap_cmim w=3u l=3u
 * carries the differential charge, so vcm sees little, and the tie gives
 * the summing nodes their only common-mode reference in p2 (without it they
 * drifted 0.17 V above vcmi); the short is wide because it sits in the p2 loop
-* every gate here has fingers of 5 um or less: at slow a wider finger has its
-* dead zone between 0.6 and 0.7 V (a 40 um finger is 22 kohm at 0.65 V), and
-* a 1 or 2 um finger has its own near 0.55 V
+* every nmos finger here is 5 um or less (pmos twice that): at slow a wider
+* gate finger has its dead zone between 0.6 and 0.7 V (a 40 um one is 22 kohm
+* at 0.65 V), and a 1 or 2 um finger has its own near 0.55 V
 xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=20u wp=40u ng=4
 xcscm csbp vcm p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 

@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - D1
      - serious
      - C2 sampled x1 (0.44 to 0.56 V) through 1/2 um transmission gates and was shorted by another in p2. At slow such a gate is 60 to 115 kohm there, so up to 44% of a step stayed on C2, and in a whole-loop run at slow c2 came out near 0.32 and the SNDR about 8 dB below the ideal loop's.
-     - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in fingers of 5 um or less (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties are 4/8 um.
+     - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties are 4/8 um.
      - coefficients, a command bench that drives both integrators through a planned sequence and fits a1, b1, r, c2 and k at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner
    * - D2
      - not confirmed

@@ -161,7 +161,7 @@ Corners, the coefficients and the drawn first integrator
 
 Transmission gates in their dead zone at slow
   Cause: at slow (ss, 1.08 V, -40 C) a transmission gate's resistance peaks at a level that depends on its finger width (narrow-width effect), measured with 1 mV across: one 40 um finger is 0.25 kohm at 0.5 V but 22 kohm at 0.65 V and 132 kohm at 0.7 V, and a 1 um finger is 59 kohm at 0.5 V and 115 kohm at 0.55 V. C2 sampled x1 (0.44 to 0.56 V) through 1/2 um gates, and the x1, CF1 and Cp gates were single 40 um fingers that x1 crossed in a large step (design review D1).
-  Fix: every wide gate in the signal path is drawn in fingers of 5 um or less (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties of Cs, Cp and C2 are 4/8 um. lofas_tgate takes a finger count for this.
+  Fix: every wide gate in the signal path is drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties of Cs, Cp and C2 are 4/8 um. lofas_tgate takes a finger count for this.
 
 int1_step measured against a moving value
   Cause: the error was taken against x1 at the end of p2, and at slow x1 was still moving there (design review D4). With the measured p2 held for 150 ns and the settled value taken over its last 10 ns, the slow figure of the first cut is 57.2 ns, not 21.4 ns.

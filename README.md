@@ -41,7 +41,7 @@ with a1 = 0.5, b1 = 0.5065, r = 0.0129, c2 = 1, k = 2 and g = 0.5. The first int
 | lofas_tgate | the transmission gate of every switch pair, with a finger count |
 | rtl/lofas_dwa.sv | pseudo-DWA pointer logic, run in ngspice through d_cosim with Verilator |
 
-Every wide transmission gate in the signal path is drawn in fingers of 5 um or less. At slow (ss, 1.08 V, -40 C) a gate's resistance peaks at a level that moves with its finger width, and fingers of 5 um keep a 40/80 um gate under 1.8 kohm from 0.3 to 0.8 V.
+Every wide transmission gate in the signal path is drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that. At slow (ss, 1.08 V, -40 C) a gate's resistance peaks at a level that moves with its finger width, and eight such fingers keep a 40/80 um gate under 1.8 kohm from 0.3 to 0.8 V.
 
 ## Layout
 
