@@ -11,8 +11,9 @@ lofas quantizer: decisions 15 mV either side of each threshold, and each compara
 
 * the supply ramps from zero and the run starts with uic and gear: with some
 * mismatch draws at slow the latches found no operating point, and with uic
-* alone one draw stopped on a too small timestep during the ramp
-vdd vdd 0 pwl(0 0 5n {vdd})
+* alone one draw stopped on a too small timestep during the ramp; a 5 ns ramp
+* stopped the same way at ss with fast passives, so it takes 10 ns
+vdd vdd 0 pwl(0 0 10n {vdd})
 
 * references through 50 ohm; vb is vrefp
 vrp vrp0 0 {vrefp}

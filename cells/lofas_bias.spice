@@ -36,7 +36,8 @@ xr5 vcmi vrefn vss rppd w=1u l=2u
 * side, so x1 is kept lower, where the nmos still conducts
 xr6 vrefp vcmo vss rppd w=1u l=43.6u
 xr7 vcmo vrefn vss rppd w=1u l=33.3u
-xc5 vcmo vss cap_cmim w=36.5u l=36.5u
+* the CMFB's p2 refresh kicks vcmo by about 8 mV at slow
+xc5 vcmo vss cap_cmim w=50u l=50u
 xc1 vcmi vss cap_cmim w=40u l=40u
 xc2 vcmi vss cap_cmim w=40u l=40u
 xc3 vcmi vss cap_cmim w=40u l=40u

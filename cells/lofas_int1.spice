@@ -32,15 +32,17 @@ xcsn4 sumn csbn cap_cmim w=10u l=10u
 xcsn5 sumn csbn cap_cmim w=10u l=10u
 xcsn6 sumn csbn cap_cmim w=10u l=10u
 xcsnt sumn csbn cap_cmim w=3u l=3u
-* bottom plates shorted in p2 and tied to vcm by a small gate: the short
-* carries the differential charge, so vcm sees little, and the tie gives
-* the summing nodes their only common-mode reference in p2 (without it they
-* drifted 0.17 V above vcmi); the short is wide because it sits in the p2 loop
+* bottom plates shorted in p2 and each tied to vcm: the ties give the summing
+* nodes their only common-mode reference in p2 (without them they drifted
+* 0.17 V above vcmi); with one tie on csbp, its common-mode current crossed the
+* short and left a 0.5 mV differential tail (40 ns at slow) on x1, so the ties
+* are a matched pair; the short is 40/80 um because it sits in the p2 loop
 * every nmos finger here is 5 um or less (pmos twice that): at slow a wider
 * gate finger has its dead zone between 0.6 and 0.7 V (a 40 um one is 22 kohm
 * at 0.65 V), and a 1 or 2 um finger has its own near 0.55 V
-xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=20u wp=40u ng=4
-xcscm csbp vcm p2 p2b vdd vss lofas_tgate wn=4u wp=8u
+xcsshort csbp csbn p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
+xcscmp csbp vcm p2 p2b vdd vss lofas_tgate wn=10u wp=20u ng=2
+xcscmn csbn vcm p2 p2b vdd vss lofas_tgate wn=10u wp=20u ng=2
 
 * feedback cf1 = 14 cu; plate b floats in p1 and holds the state; its gate
 * is 40/80 um because a mid-rail gate is 2.5 kohm at slow, inside the loop
@@ -124,8 +126,9 @@ xmnp6 bn6 dnp6 vrefp vdd sg13_lv_pmos w=4u l=0.13u
 xmnn6 bn6 dnn6 vrefn vss sg13_lv_nmos w=2u l=0.13u
 xdsh6 bp6 bn6 p1 p1b vdd vss lofas_tgate wn=4u wp=8u
 
-* vcm is a ladder tap, so it gets local decoupling
-xcvcm vcm vss cap_cmim w=25u l=25u
+* vcm is a ladder tap, so it gets local decoupling; the Cs ties pull it about
+* 10 mV at each p2 edge, and its recovery set part of x1's tail at slow
+xcvcm vcm vss cap_cmim w=35u l=35u
 
 * wire-load estimates
 cwsump sump vss 30f

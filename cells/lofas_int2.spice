@@ -12,10 +12,10 @@ xcfp s2p yp cap_cmim w=11.5u l=11.5u
 xcfn s2n yn cap_cmim w=11.5u l=11.5u
 
 * c2 samples the held x1 in p1 and shares its charge with cx and ck; 267 fF
-* gave c2 = 1 without parasitics, but with the junctions of its gates the
-* coefficients bench read 0.945 at slow, so it is 287 fF
-xc2p c2tp c2bp cap_cmim w=13.8u l=13.8u
-xc2n c2tn c2bn cap_cmim w=13.8u l=13.8u
+* gave c2 = 1 without parasitics; at 287 fF the coefficients bench with its
+* leak terms read 1.04 at typical and 1.06 at fast, so it is about 279 fF
+xc2p c2tp c2bp cap_cmim w=13.6u l=13.6u
+xc2n c2tn c2bn cap_cmim w=13.6u l=13.6u
 * x1 sits at 0.44 to 0.56 V, where a 1/2 um gate is 60 to 115 kohm at slow
 * and left up to 44% of a step on c2; two 5 um fingers are under 8 kohm there
 xc2xp c2bp x1p p1d p1db vdd vss lofas_tgate wn=10u wp=20u ng=2

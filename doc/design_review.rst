@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - D1
      - serious
      - C2 sampled x1 (0.44 to 0.56 V) through 1/2 um transmission gates and was shorted by another in p2. At slow such a gate is 60 to 115 kohm there, so up to 44% of a step stayed on C2, and in a whole-loop run at slow c2 came out near 0.32 and the SNDR about 8 dB below the ideal loop's.
-     - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties are 4/8 um.
+     - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, the common-mode ties of Cp and C2 are 4/8 um, and Cs has a matched pair of 10/20 um ties (doc/notes.rst).
      - coefficients, a command bench that drives both integrators through a planned sequence and fits a1, b1, r, c2 and k at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner
    * - D2
      - not confirmed
@@ -109,6 +109,6 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - quantizer, and the 30-sample run of quantizer_decisions, whose offsets are summarised in the README
    * - D9
      - note
-     - lofas_ota2 halves lofas_ota1's widths and currents but also shortens its mirror (0.3 against 0.6 um) and cascodes (0.5 against 0.8 um).
+     - lofas_ota2 was drawn at half of lofas_ota1's first widths and currents but also shortens its mirror (0.3 against 0.6 um) and cascodes (0.5 against 0.8 um).
      - Kept, with the reason in the cell: with lofas_ota1's lengths at half its widths, OTA2's p1 margin in the real second integrator was 54.7 degrees at fast.
      - ota2_dm_pm at every corner

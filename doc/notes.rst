@@ -161,14 +161,28 @@ Corners, the coefficients and the drawn first integrator
 
 Transmission gates in their dead zone at slow
   Cause: at slow (ss, 1.08 V, -40 C) a transmission gate's resistance peaks at a level that depends on its finger width (narrow-width effect), measured with 1 mV across: one 40 um finger is 0.25 kohm at 0.5 V but 22 kohm at 0.65 V and 132 kohm at 0.7 V, and a 1 um finger is 59 kohm at 0.5 V and 115 kohm at 0.55 V. C2 sampled x1 (0.44 to 0.56 V) through 1/2 um gates, and the x1, CF1 and Cp gates were single 40 um fingers that x1 crossed in a large step (design review D1).
-  Fix: every wide gate in the signal path is drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties of Cs, Cp and C2 are 4/8 um. lofas_tgate takes a finger count for this.
+  Fix: every wide gate in the signal path is drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, and the common-mode ties of Cp and C2 are 4/8 um (Cs's became a matched 10/20 um pair, below). lofas_tgate takes a finger count for this.
 
 int1_step measured against a moving value
   Cause: the error was taken against x1 at the end of p2, and at slow x1 was still moving there (design review D4). With the measured p2 held for 150 ns and the settled value taken over its last 10 ns, the slow figure of the first cut is 57.2 ns, not 21.4 ns.
   Fix: the held p2 and the measurement in scripts/int1_step_post.tcl. The row is unmet at slow (next entry).
 
-Slow tail of the first integrator at slow (unmet)
-  Cause, in part: the 0.5/1 um switches of lofas_cmfb1 let its refresh capacitors follow a large output step with a 20 to 30 ns tail, and the common-mode control that rode on them reached x1 through the unequal output impedances at large swing. Widening them to 4/8 um took int1_step at slow from 57.2 to 42.9 ns. A tail of 0.2 to 0.4 mV with a time constant near 40 ns remains, which stays with the second integrator, the CMFB and the references made ideal, so its source is inside the first integrator's network with OTA1 and was not found. Five attempts are recorded in doc/attempts (int1_settling_1 to _5). The row stays in signoff/pending.
+Slow tail of the first integrator at slow
+  Cause, in part: the 0.5/1 um switches of lofas_cmfb1 let its refresh capacitors follow a large output step with a 20 to 30 ns tail, and the common-mode control that rode on them reached x1 through the unequal output impedances at large swing. Widening them to 4/8 um took int1_step at slow from 57.2 to 42.9 ns. A tail of 0.2 to 0.4 mV with a time constant near 40 ns remained through five recorded attempts (doc/attempts, int1_settling_1 to _5).
+  Cause of the rest: Cs's bottom plates had one common-mode tie, on csbp, through a gate in its dead zone at 0.53 V. Its current reached csbn only through the short, whose resistance turned it into a differential voltage that decayed with the common mode (about 45 ns) and reached x1 through Cs.
+  Fix: a matched pair of ties and a 40/80 um short (attempt 6). The tail then went, and the main settling at slow (25 ns) was over the limit, because the bias units carry 8 uA at slow instead of 14: OTA1 carries half as much current again, with a wider input pair and PMOS half, and vcm and vcmo have larger capacitors. int1_step at slow reads 18.9 ns with OTA1 drawn again, against 20 (aim 15, not reached).
+
+OTA1 scaled as a whole
+  Cause: with every width and current of OTA1 times 1.5, its p1 margin at fast fell to 54.2 degrees, because the mirror pole stayed where it was while the crossover rose.
+  Fix: the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with the crossover (57.7 degrees at fast, drawn).
+
+Quantizer bench stopped at a crossed corner
+  Cause: at ss with fast passives and y at 0.59 V, the run stopped on a too small time step at vrefp during the 5 ns supply ramp with uic.
+  Fix: a 10 ns ramp, within the two cycles that the bench already gives the ladder to recover.
+
+Crossed-corner job on a mismatch row
+  Cause: scripts/crossed.tcl ran the quantizer with no at value to judge quantizer_decisions, a Monte Carlo row that runs at slow alone, so signoff printed no such row and every such job counted as failed.
+  Fix: the crossed quantizer runs are judged by quantizer_cm at each end of y's common mode, whose decisions are the same 14.
 
 OTA1's phase-1 margin with the real integrator
   Cause: with the loop bench on the real lofas_int1, a static p1d leaves the bootstrap capacitors uncharged, so the input switches sat at a gate of vdd instead of vin + vdd, Cs hung on the summing node through several kohm, and the p1 margin read 54.7 degrees at slow.

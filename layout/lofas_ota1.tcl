@@ -1,17 +1,17 @@
 # device sizes as in cells/lofas_ota1.spice: total w (um), l (um), fingers
-set size(m0) {84 0.4 14}
-set size(m1) {96 0.15 24}
-set size(m2) {96 0.15 24}
+set size(m0) {126 0.4 14}
+set size(m1) {144 0.15 24}
+set size(m2) {144 0.15 24}
 set size(m3) {48 0.6 4}
 set size(m4) {48 0.6 4}
 set size(m5) {96 0.6 8}
 set size(m6) {96 0.6 8}
 set size(m7) {96 0.8 16}
 set size(m8) {96 0.8 16}
-set size(m9) {84 0.4 14}
-set size(m10) {84 0.4 14}
-set size(m11) {84 0.4 14}
-set size(m12) {84 0.4 14}
+set size(m9) {126 0.4 14}
+set size(m10) {126 0.4 14}
+set size(m11) {126 0.4 14}
+set size(m12) {126 0.4 14}
 
 # device type and nets: source, drain, gate
 set device(m0) {pmos vdd tail pbias}

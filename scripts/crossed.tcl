@@ -11,12 +11,13 @@ set corners {ss_low_hot ff_low_hot ff_high_cold sf_low_cold sf_low_hot fs_low_co
     ss_passives_fast ff_passives_slow}
 set parallel [expr {[info exists env(CROSSED_PARALLEL)] ? $env(CROSSED_PARALLEL) : 5}]
 
-# bench, the at values of its rows, and the rows judged there
+# bench, the at values of its rows, and the rows judged there; quantizer_decisions
+# is a mismatch row at slow alone, so the quantizer is judged by quantizer_cm,
+# whose decisions are the same 14 at each end of y's common mode
 set runs {
     {int1_step {} {int1_settling}}
     {sampler vpp=0.85 {sampler_thd}}
     {sampler vpp=1.2 {sampler_stress}}
-    {quantizer {} {quantizer_decisions}}
     {quantizer ycm=0.49 {quantizer_cm}}
     {quantizer ycm=0.59 {quantizer_cm}}
     {ota1_loop {} {ota1_dm_pm ota1_cm_pm}}
