@@ -49,7 +49,7 @@ The four drawn leaves are built by `make layout` from one Magic script each (lay
 
 | Leaf | Area (um2) | Wiring (fF) | Matching |
 |---|---|---|---|
-| lofas_ota1 | 4239 | 397 | input pair ABBA in its own n-well, mirror common-centroid in one row, cascode and load pairs ABBA, a shorted dummy at each row's ends |
+| lofas_ota1 | 4728 | 443 | input pair ABBA in its own n-well, mirror common-centroid in one row, cascode and load pairs ABBA, a shorted dummy at each row's ends |
 | lofas_cmfb1 | 2045 | 228 | the two sense capacitors either side of cmfb |
 | lofas_boot | 2180 | 118 | each device in its own guard ring |
 | lofas_dac | 7094 | 181 | 3 x 5 core, each side's seven units centred exactly, dummy at the centre and a ring of 20 dummies on vss |
