@@ -5,7 +5,8 @@
 .param period = 50n
 .param edge = 200p
 .param cycles = 64
-.csparam stop_time = {cycles * period}
+.param idle = 10
+.csparam stop_time = {(idle + cycles) * period}
 
 vdd vdd 0 {vdd}
 vrp vrefp_src 0 {vrefp}
@@ -13,17 +14,19 @@ vrn vrefn_src 0 {vrefn}
 rrp vrefp_src vrefp 10
 rrn vrefn_src vrefn 10
 
-vck1 ck1_src 0 pulse(0 {vdd} 2n {edge} {edge} 22.8n {period})
-vck1d ck1d_src 0 pulse(0 {vdd} 2n {edge} {edge} 23.5n {period})
-vck2 ck2_src 0 pulse(0 {vdd} 27n {edge} {edge} 22.8n {period})
-vck2d ck2d_src 0 pulse(0 {vdd} 27n {edge} {edge} 23.5n {period})
+* the clocks start after idle periods, so the bias has settled before the
+* first switch closes and the integrators keep their charge meanwhile
+vck1 ck1_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period})
+vck1d ck1d_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 23.5n {period})
+vck2 ck2_src 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 22.8n {period})
+vck2d ck2d_src 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 23.5n {period})
 rck1 ck1_src ck1 50
 rck1d ck1d_src ck1d 50
 rck2 ck2_src ck2 50
 rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
-* input and unit selects: the sources vin_src and sel0_src..sel6_src are
+* input and unit selects: the sources vinp, vinn and vsel0..vsel6 are
 * written by scripts/coefficients.tcl from its plan
 rinp inp_src inp 50
 rinn inn_src inn 50
@@ -47,6 +50,17 @@ xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p
 xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
 + s2p s2n s2p s2n cm2 cm2 lofas_int2
 
+* every plate that floats while the clocks are off starts with no
+* differential charge. At slow the operating point fails, and the transient
+* one that replaces it left these plates charged, so x1 jumped by 0.09 FS in
+* the first cycles
+.ic v(x1p)=0.5 v(x1n)=0.5 v(o1p)=0.5 v(o1n)=0.5 v(xint1.cfbp)=0.5 v(xint1.cfbn)=0.5
++ v(s1p)=0.3 v(s1n)=0.3 v(s2p)=0.3 v(s2n)=0.3 v(yp)=0.54 v(yn)=0.54
++ v(xint1.cpsp)=0.3 v(xint1.cpsn)=0.3 v(xint1.cpop)=0.5 v(xint1.cpon)=0.5
++ v(xint1.csbp)=0.54 v(xint1.csbn)=0.54 v(xint1.crtp)=0.3 v(xint1.crtn)=0.3
++ v(xint1.crbp)=0.54 v(xint1.crbn)=0.54 v(xint2.c2tp)=0.3 v(xint2.c2tn)=0.3
++ v(xint2.c2bp)=0.5 v(xint2.c2bn)=0.5
+
 * y carries no quantizer: its latches have no operating point, and started
 * from a supply ramp the run would have taken about 26 minutes at slow
 xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
@@ -55,7 +69,7 @@ xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(yp) v(yn)
-tran 0.1n $&stop_time 0 0.2n
+tran 0.5n $&stop_time 0 1n
 let x1 = v(x1p) - v(x1n)
 let y = v(yp) - v(yn)
 wrdata coefficients_states.txt x1 y

@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - moderate
      - The modulator bench runs at reltol 5e-3 and trtol 20, and had been compared with tighter tolerances over its first 500 ns only.
      - A recorded run of each DC input at typical with ngspice's default reltol and trtol, every code compared with the bench's own run (make tolerance).
-     - a record in doc/notes.rst, not made yet and listed in signoff/pending (review_d7)
+     - the record in doc/notes.rst (make tolerance): the first 36 cycles agree, and the 64-cycle means differ by one code step at +0.5 (0.0045 of full scale) and not at -0.5
    * - D8
      - note
      - The comparator offset was estimated from the preamp outputs alone, without the latch.

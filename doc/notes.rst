@@ -202,7 +202,10 @@ Modulator runs over their time-out
 
 Kit-tolerance record too slow
   Cause: the tolerance record (design review D7) first ran the modulator at the header's reltol of 1e-4, which was projected at over two hours a run.
-  Fix: it now runs at ngspice's default reltol (1e-3) and trtol (7). The record itself is not made yet.
+  Fix: it runs at ngspice's default reltol (1e-3) and trtol (7).
+
+Kit-tolerance record (design review D7)
+  ``make tolerance`` ran the modulator at typical for dc_in = +0.5 and -0.5 twice in the work tree of commit 6c0a5a4, once with the bench's reltol 5e-3 and trtol 20 and once with ngspice's defaults, and compared every code. The first 36 cycles agree at both inputs. From cycle 37 on, 42 of the 96 codes differ at +0.5 and 9 at -0.5: a decision near a threshold goes the other way, and the loop then follows another sequence with the same mean. The 64-cycle means are 0.49554 (bench) and 0.50000 (defaults) at +0.5, one code step in the sum, and -0.50000 in both at -0.5. So the bench's tolerances move main_typical and main_corners by up to 0.0045 of full scale, 15% of their limit, and the bench keeps them because a run at the default tolerances took 1.7 times as long (37 against 22 minutes, the four runs side by side). A figure from the modulator bench carries that uncertainty.
 
 Loop benches under the drawn leaves' own configurations
   Cause: a configuration of kind analog lists only its own leaf, so the other cells that ota1_loop and int1_step use were missing ("unknown subckt lofas_ladder", then lofas_bias and lofas_clk).

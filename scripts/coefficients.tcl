@@ -1,8 +1,9 @@
-# coefficients bench: plans a sequence of inputs and codes from the ideal loop,
-# drives both integrators through it in ngspice, and fits the loop equations
-#   x1[n+1] - x1[n] = b1 u[n] - a1 v[n] - r y[n]
-#   y[n+1] - y[n]   = c2 x1[n] + k (x1[n+1] - x1[n])
-# separately at the two ends of each coefficient's own signal
+# realised loop coefficients on the transistors: both integrators are driven
+# open loop through a planned record of inputs and codes, and the steps of x1
+# and y are fitted to
+#   x1[n+1] - x1[n] = b1 u[n] - a1 v[n] - r y[n] - leak1 x1[n] + offset1
+#   y[n+1] - y[n]   = c2 x1[n] + k (x1[n+1] - x1[n]) - leak2 y[n] + offset2
+# with each coefficient split at the sign of its own signal
 
 package require math::linearalgebra
 
@@ -11,39 +12,189 @@ source [file join $here settling.tcl]
 
 namespace eval coefficients {
     variable design {a1 0.5 b1 0.5065 r 0.0129 c2 1.0 k 2.0}
-    variable scale 0.5
     variable period 50e-9
+    variable idle 10
+
+    # record layout in cycles, and the levels it visits
+    variable warm 6
+    variable hold 6
+    variable transition 4
+    variable wander 10
+    variable level 0.5
+    variable seed 20261220
+
+    # hold codes: v sums to zero, so x1 stays near zero while y rests
+    variable hold_codes {4 3 5 2 3 4}
+
+    # the main run must find the warm-up's state again within this (FS)
+    variable repeat_tolerance 1e-3
+
+    # the loop keeps x1 within 0.2 FS and y within 0.6 FS, so a record that
+    # strays beyond these bounds measures the integrators where the loop never
+    # takes them, and fails
+    variable range {x1 0.4 y 0.8}
 }
 
-# the quantizer: v = (2 c - 7) / 7 from y / g, thresholds at (j - 4) 2/7
-proc coefficients::quantize {y} {
-    variable scale
-    set code [expr {int(floor($y / $scale * 3.5 + 4.0))}]
-    return [expr {max(0, min(7, $code))}]
+proc coefficients::level_of {code} {
+    return [expr {(2.0 * $code - 7) / 7.0}]
 }
 
-# codes and inputs of the ideal loop for u[n]; returns {codes states}
-proc coefficients::plan {inputs} {
+# park-miller generator, so the record is the same on every host
+proc coefficients::random {stateName} {
+    upvar 1 $stateName state
+    set state [expr {($state * 16807) % 2147483647}]
+    return [expr {double($state) / 2147483647}]
+}
+
+# the input that moves x1 from x1 to x1_next under code v at y, by design
+proc coefficients::input_for {x1 x1_next v y} {
     variable design
     dict with design {}
-    set x1 0.0
-    set y 0.0
-    set code 4
-    set codes {}
-    set states {}
-    foreach u $inputs {
-        lappend codes $code
-        lappend states [list $x1 $y]
-        set v [expr {(2.0 * $code - 7) / 7.0}]
-        set x1_next [expr {$x1 + $b1 * $u - $a1 * $v - $r * $y}]
-        set y [expr {$y + $c2 * $x1 + $k * ($x1_next - $x1)}]
-        set x1 $x1_next
-        set code [quantize $y]
-    }
-    return [list $codes $states]
+    return [expr {($x1_next - $x1 + $a1 * $v + $r * $y) / $b1}]
 }
 
-# least squares of rows against targets, every column present
+# the planned record: per cycle the input u, the code, the segment and the
+# state (x1, y) that the design values give at its start. Segments: warm,
+# steer, zero, high, low (identical holds at y = 0, +level, -level), move
+# and wander (random codes and x1). After the warm-up the plan continues from
+# start, the state {x1 y} measured there, or from the design state
+proc coefficients::plan {{start {}}} {
+    variable design
+    variable warm
+    variable hold
+    variable transition
+    variable wander
+    variable level
+    variable seed
+    variable hold_codes
+    dict with design {}
+    if {[llength $hold_codes] != $hold} {
+        error "the hold pattern has [llength $hold_codes] codes for $hold cycles"
+    }
+    if {$start ne ""} {
+        if {[llength $start] != 2} {
+            error "the start state is not a pair {x1 y}: $start"
+        }
+        foreach value $start {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "the start state holds a value that is not a number: $value"
+            }
+        }
+    }
+
+    # x1 steps of each transition: the ramp's sum moves y by c2 times it
+    set ramp {0.25 0.5 0.25}
+    while {[llength $ramp] < $transition} {
+        lappend ramp 0.0
+    }
+
+    set steps {}
+    foreach _ [lrepeat $warm 0] {
+        lappend steps [list warm 0.0]
+    }
+    lappend steps [list steer 0.0]
+    foreach {segment target} [list high $level zero 0.0 low [expr {-$level}]] {
+        foreach _ [lrepeat $transition 0] {
+            lappend steps [list move $target]
+        }
+        foreach _ [lrepeat $hold 0] {
+            lappend steps [list $segment $target]
+        }
+    }
+    foreach _ [lrepeat $wander 0] {
+        lappend steps [list wander 0.0]
+    }
+
+    set state $seed
+    set x1 0.0
+    set y 0.0
+    set inputs {}
+    set codes {}
+    set segments {}
+    set states {}
+    set hold_index 0
+    set move_index 0
+    foreach step $steps {
+        lassign $step segment target
+        switch -- $segment {
+            steer {
+                if {$start ne ""} {
+                    lassign $start x1 y
+                }
+            }
+            move {
+                if {$move_index == 0} {
+                    set x1_from $x1
+                    set y_from $y
+                }
+                set swing [expr {($target - $y_from - ($c2 - $k) * $x1_from) / $c2}]
+                set x1_next [expr {[lindex $ramp $move_index] * $swing}]
+                incr move_index
+                set hold_index 0
+                set code [expr {int([random state] * 8)}]
+            }
+            wander {
+                set x1_next [expr {0.36 * ([random state] - 0.5) - 0.3 * $y}]
+                set code [expr {int([random state] * 8)}]
+            }
+            default {
+                set code [lindex $hold_codes [expr {$hold_index % $hold}]]
+                incr hold_index
+                set move_index 0
+                set x1_next 0.0
+            }
+        }
+
+        # the first cycle after the warm-up keeps the last warm input, so the
+        # sources stay exactly those of the warm-up until x1 is read, and its
+        # code alone takes x1 as near zero as one unit allows
+        if {$segment eq "steer"} {
+            set u [lindex $inputs end]
+            set code ""
+            for {set other 0} {$other < 8} {incr other} {
+                set trial [expr {abs($x1 + $b1 * $u - $a1 * [level_of $other] - $r * $y)}]
+                if {$code eq "" || $trial < $nearest} {
+                    set code $other
+                    set nearest $trial
+                }
+            }
+            set v [level_of $code]
+        } else {
+            # keep the input within 0.85 of full scale by trying the codes
+            # nearest to the one drawn
+            set v [level_of $code]
+            set u [input_for $x1 $x1_next $v $y]
+            if {abs($u) > 0.85} {
+                set best ""
+                for {set other 0} {$other < 8} {incr other} {
+                    set trial [input_for $x1 $x1_next [level_of $other] $y]
+                    if {abs($trial) <= 0.85 && ($best eq "" || abs($other - $code) < abs($best - $code))} {
+                        set best $other
+                    }
+                }
+                if {$best eq ""} {
+                    error "no code keeps the input in range at cycle [llength $inputs]"
+                }
+                set code $best
+                set v [level_of $code]
+                set u [input_for $x1 $x1_next $v $y]
+            }
+        }
+
+        lappend inputs $u
+        lappend codes $code
+        lappend segments $segment
+        lappend states [list $x1 $y]
+        set x1_step [expr {$b1 * $u - $a1 * $v - $r * $y}]
+        set y [expr {$y + $c2 * $x1 + $k * $x1_step}]
+        set x1 [expr {$x1 + $x1_step}]
+    }
+    lappend states [list $x1 $y]
+    return [dict create inputs $inputs codes $codes segments $segments states $states]
+}
+
+# least squares of rows against targets, every column present; returns the
+# solution and the rms of the residual
 proc coefficients::solve {rows targets names} {
     if {[llength $rows] < 2 * [llength $names]} {
         error "[llength $rows] cycles are too few for [llength $names] unknowns"
@@ -57,39 +208,121 @@ proc coefficients::solve {rows targets names} {
             error "no cycle excites $name"
         }
     }
-    return [math::linearalgebra::leastSquaresSVD $rows $targets]
+    set solution [math::linearalgebra::leastSquaresSVD $rows $targets]
+    set sum 0.0
+    foreach row $rows target $targets {
+        set error [expr {$target - [math::linearalgebra::dotproduct $row $solution]}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [list $solution [expr {sqrt($sum / [llength $rows])}]]
 }
 
-# fits both equations from the per-cycle x1, y (n = 0..N), u and v (0..N-1);
-# each coefficient gets a value at the positive and at the negative end of
-# its own signal: b1 by u, a1 by v, r by y, c2 and k by x1
-proc coefficients::fit {x1 y inputs levels} {
+proc coefficients::positive {value} {
+    return [expr {$value > 0 ? $value : 0.0}]
+}
+
+proc coefficients::negative {value} {
+    return [expr {$value > 0 ? 0.0 : $value}]
+}
+
+proc coefficients::check_lengths {x1 y inputs levels} {
     set count [llength $inputs]
     if {[llength $levels] != $count || [llength $x1] != $count + 1 || [llength $y] != $count + 1} {
         error "the records disagree in length"
     }
+    foreach value [concat $x1 $y $inputs $levels] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "the records hold a value that is not a number: $value"
+        }
+    }
+    return $count
+}
+
+# both loop equations over the cycles listed in rows, from the per-cycle x1
+# and y (n = 0..N), u and v (0..N-1). With resonator a list {high low}, r is
+# taken as given instead of fitted
+proc coefficients::fit {x1 y inputs levels rows {resonator {}}} {
+    check_lengths $x1 $y $inputs $levels
     set first {}
     set first_target {}
     set second {}
     set second_target {}
-    for {set n 0} {$n < $count} {incr n} {
+    foreach n $rows {
         set u [lindex $inputs $n]
         set v [lindex $levels $n]
         set x [lindex $x1 $n]
         set dx [expr {[lindex $x1 [expr {$n + 1}]] - $x}]
         set yn [lindex $y $n]
         set dy [expr {[lindex $y [expr {$n + 1}]] - $yn}]
-        lappend first [list [expr {$u > 0 ? $u : 0}] [expr {$u > 0 ? 0 : $u}] \
-            [expr {$v > 0 ? -$v : 0}] [expr {$v > 0 ? 0 : -$v}] \
-            [expr {$yn > 0 ? -$yn : 0}] [expr {$yn > 0 ? 0 : -$yn}] 1.0]
-        lappend first_target $dx
-        lappend second [list [expr {$x > 0 ? $x : 0}] [expr {$x > 0 ? 0 : $x}] \
-            [expr {$x > 0 ? $dx : 0}] [expr {$x > 0 ? 0 : $dx}] 1.0]
+        set row [list [positive $u] [negative $u] [expr {-[positive $v]}] [expr {-[negative $v]}]]
+        if {$resonator eq ""} {
+            lappend row [expr {-[positive $yn]}] [expr {-[negative $yn]}]
+            lappend first_target $dx
+        } else {
+            lassign $resonator r_high r_low
+            lappend first_target [expr {$dx + $r_high * [positive $yn] + $r_low * [negative $yn]}]
+        }
+        lappend first [concat $row [list [expr {-$x}] 1.0]]
+        lappend second [list [positive $x] [negative $x] [expr {$x > 0 ? $dx : 0.0}] [expr {$x > 0 ? 0.0 : $dx}] [expr {-$yn}] 1.0]
         lappend second_target $dy
     }
-    lassign [solve $first $first_target {b1+ b1- a1+ a1- r+ r- offset}] b1p b1n a1p a1n rp rn
-    lassign [solve $second $second_target {c2+ c2- k+ k- offset}] c2p c2n kp kn
-    return [dict create a1 [list $a1p $a1n] b1 [list $b1p $b1n] r [list $rp $rn] c2 [list $c2p $c2n] k [list $kp $kn]]
+
+    if {$resonator eq ""} {
+        lassign [solve $first $first_target {b1+ b1- a1+ a1- r+ r- leak1 offset1}] solution first_rms
+        lassign $solution b1p b1n a1p a1n rp rn leak1 offset1
+    } else {
+        lassign [solve $first $first_target {b1+ b1- a1+ a1- leak1 offset1}] solution first_rms
+        lassign $solution b1p b1n a1p a1n leak1 offset1
+        lassign $resonator rp rn
+    }
+    lassign [solve $second $second_target {c2+ c2- k+ k- leak2 offset2}] solution second_rms
+    lassign $solution c2p c2n kp kn leak2 offset2
+    return [dict create a1 [list $a1p $a1n] b1 [list $b1p $b1n] r [list $rp $rn] \
+        c2 [list $c2p $c2n] k [list $kp $kn] leak1 $leak1 offset1 $offset1 \
+        leak2 $leak2 offset2 $offset2 first_rms $first_rms second_rms $second_rms]
+}
+
+# r from the three holds: every hold has the same codes and, but for r y,
+# the same inputs, so cycle j of the high or low hold is compared with cycle j
+# of the zero hold, and whatever the other terms leave behind cancels.
+# fitted holds b1, a1, leak1 and offset1 from fit
+proc coefficients::fit_resonator {x1 y inputs levels zero high low fitted} {
+    check_lengths $x1 $y $inputs $levels
+    if {[llength $high] != [llength $zero] || [llength $low] != [llength $zero]} {
+        error "the holds differ in length"
+    }
+    lassign [dict get $fitted b1] b1p b1n
+    lassign [dict get $fitted a1] a1p a1n
+    set leak1 [dict get $fitted leak1]
+    set offset1 [dict get $fitted offset1]
+
+    # what is left of each x1 step once everything but r y is taken off
+    set left {}
+    foreach n [concat $zero $high $low] {
+        set u [lindex $inputs $n]
+        set v [lindex $levels $n]
+        set x [lindex $x1 $n]
+        set dx [expr {[lindex $x1 [expr {$n + 1}]] - $x}]
+        dict set left $n [expr {$dx - $b1p * [positive $u] - $b1n * [negative $u] \
+            + $a1p * [positive $v] + $a1n * [negative $v] + $leak1 * $x - $offset1}]
+    }
+
+    set rows {}
+    set targets {}
+    foreach reference $zero m $high n $low {
+        if {[lindex $levels $m] != [lindex $levels $reference] || [lindex $levels $n] != [lindex $levels $reference]} {
+            error "the holds differ in their codes at cycle $reference"
+        }
+        foreach other [list $m $n] {
+            set y_other [lindex $y $other]
+            set y_zero [lindex $y $reference]
+            lappend rows [list [expr {[positive $y_zero] - [positive $y_other]}] \
+                [expr {[negative $y_zero] - [negative $y_other]}]]
+            lappend targets [expr {[dict get $left $other] - [dict get $left $reference]}]
+        }
+    }
+    lassign [solve $rows $targets {r+ r-}] solution rms
+    return [list $solution $rms]
 }
 
 # error of the worse end from the design value, and the gap between the ends, in percent
@@ -104,6 +337,40 @@ proc coefficients::errors {fitted} {
         dict set result $name [list $worst $gap]
     }
     return $result
+}
+
+# the whole measurement: a1, b1, c2 and k from every cycle after the warm-up
+# with r free, r from the holds, then the equations again with that r
+proc coefficients::measure {x1 y inputs levels segments} {
+    set rows {}
+    foreach name {zero high low} {
+        set $name {}
+    }
+    set n 0
+    foreach segment $segments {
+        if {$segment ne "warm"} {
+            lappend rows $n
+        }
+        if {$segment in {zero high low}} {
+            lappend $segment $n
+        }
+        incr n
+    }
+
+    # the first cycle of a hold follows the last x1 step of a transition, whose
+    # sign differs from hold to hold, and it keeps a memory of that step (6e-4
+    # FS at typical), so it is left out of the comparison
+    set zero [lrange $zero 1 end]
+    set high [lrange $high 1 end]
+    set low [lrange $low 1 end]
+
+    set fitted [fit $x1 $y $inputs $levels $rows]
+    foreach _ {1 2} {
+        lassign [fit_resonator $x1 $y $inputs $levels $zero $high $low $fitted] resonator resonator_rms
+        set fitted [fit $x1 $y $inputs $levels $rows $resonator]
+    }
+    dict set fitted resonator_rms $resonator_rms
+    return $fitted
 }
 
 # x1[n] and y[n] for n = first..last in full scale: each is read 1 ns before
@@ -124,13 +391,15 @@ proc coefficients::sample {path first last full_scale} {
     return [list $x1 $y]
 }
 
-# pwl text of a source that takes value k from time k period + shift on
+# pwl text of a source that takes value k from time k period + shift on; a
+# value equal to the last one adds no point, because every point is a
+# breakpoint that would change the time steps
 proc coefficients::pwl {values shift} {
     variable period
     set points [list 0 [lindex $values 0]]
     set k 0
     foreach value $values {
-        if {$k > 0} {
+        if {$k > 0 && $value != [lindex $points end]} {
             set t [expr {$k * $period + $shift}]
             lappend points [format %.4e $t] [lindex $points end] [format %.4e [expr {$t + 0.2e-9}]] $value
         }
@@ -139,9 +408,80 @@ proc coefficients::pwl {values shift} {
     return "pwl([join $points { }])"
 }
 
+# the input and select sources of a record, each holding its first value
+# through the idle periods. u changes in the previous p2 and is sampled in
+# p1; the units of a code are selected in p1 of its cycle and used in its p2
+proc coefficients::sources {inputs codes vdd full_scale} {
+    variable idle
+    set positive {}
+    set negative {}
+    foreach u [concat [lrepeat $idle [lindex $inputs 0]] $inputs] {
+        lappend positive [format %.6f [expr {0.54 + 0.5 * $u * $full_scale}]]
+        lappend negative [format %.6f [expr {0.54 - 0.5 * $u * $full_scale}]]
+    }
+    set sources [list "vinp inp_src 0 [pwl $positive -15e-9]" "vinn inn_src 0 [pwl $negative -15e-9]"]
+    for {set unit 0} {$unit < 7} {incr unit} {
+        set selects {}
+        foreach code [concat [lrepeat $idle [lindex $codes 0]] $codes] {
+            lappend selects [expr {$unit < $code ? $vdd : 0}]
+        }
+        lappend sources "vsel$unit sel${unit}_src 0 [pwl $selects 7e-9]"
+    }
+    return $sources
+}
+
+# the largest gap between the state found again by the main run and the
+# warm-up's own, which must stay within tolerance
+proc coefficients::repeat_gap {start x1 y tolerance} {
+    set gap 0.0
+    foreach expected $start found [list $x1 $y] {
+        if {![string is double -strict $found] || [string match -nocase *n* $found]} {
+            error "the main run's state is not a number: $found"
+        }
+        set gap [expr {max($gap, abs($found - $expected))}]
+    }
+    if {$gap > $tolerance} {
+        error [format "the warm-up state did not repeat: %.2e FS apart" $gap]
+    }
+    return $gap
+}
+
+# every state that the fit uses must lie within range
+proc coefficients::check_range {x1 y rows} {
+    variable range
+    foreach n $rows {
+        foreach m [list $n [expr {$n + 1}]] {
+            foreach name {x1 y} {
+                set value [lindex [set $name] $m]
+                if {abs($value) > [dict get $range $name]} {
+                    error [format "%s\[%d\] = %.3f FS lies beyond %.2f FS, so the record is not valid" \
+                        $name $m $value [dict get $range $name]]
+                }
+            }
+        }
+    }
+}
+
+# one run of the bench for the given record, its waves written to waves
+proc coefficients::simulate {root inputs codes cycles name waves} {
+    global env
+    variable idle
+    set full_scale [expr {$env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN)}]
+    set sources [sources $inputs $codes $env(SIGNOFF_VDD) $full_scale]
+    set deck [spice::compose [file join $root benches coefficients.sp] $root \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {lofas_int1 lofas_int2} \
+        [list cycles $cycles idle $idle]]
+    set deck [string map [list "\n.control\n" "\n[join $sources \n]\n\n.control\n" \
+        coefficients_states.txt $waves] $deck]
+    spice::run $env(SIGNOFF_DIR) $deck $name
+    return [file join $env(SIGNOFF_DIR) $waves]
+}
+
 proc coefficients::main {} {
     global env here
-    variable period
+    variable idle
+    variable warm
+    variable repeat_tolerance
     set root [file dirname $here]
     source [file join $here spice.tcl]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREFP SIGNOFF_VREFN} {
@@ -149,59 +489,52 @@ proc coefficients::main {} {
             error "$name is not set"
         }
     }
-    set vdd $env(SIGNOFF_VDD)
     set full_scale [expr {$env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN)}]
 
-    # 16 warm-up cycles at zero input for the common modes, then one period
-    # of a 0.7 full-scale sine over 24 cycles, so every signal visits both
-    # ends of its range
-    set warm 16
-    set measured 24
-    set inputs {}
-    for {set n 0} {$n < $warm + $measured} {incr n} {
-        lappend inputs [expr {$n < $warm ? 0.0 : 0.7 * sin(2 * acos(-1) * ($n - $warm) / 24.0 + 0.3)}]
-    }
-    lassign [plan $inputs] codes states
+    # the warm-up runs on its own first and the plan starts from the state it
+    # leaves, so the holds land on their levels whatever the first cycles do.
+    # The main run repeats the warm-up exactly and must find that state again
+    set warm_plan [plan]
+    set path [simulate $root [lrange [dict get $warm_plan inputs] 0 [expr {$warm - 1}]] \
+        [lrange [dict get $warm_plan codes] 0 [expr {$warm - 1}]] $warm \
+        coefficients_warm coefficients_warm_states.txt]
+    set start [sample $path [expr {$idle + $warm}] [expr {$idle + $warm}] $full_scale]
+    set start [list [lindex $start 0 0] [lindex $start 1 0]]
+
+    # main record
+    set record [plan $start]
+    set inputs [dict get $record inputs]
+    set codes [dict get $record codes]
+    set count [llength $inputs]
     set levels {}
     foreach code $codes {
-        lappend levels [expr {(2.0 * $code - 7) / 7.0}]
+        lappend levels [level_of $code]
     }
+    set path [simulate $root $inputs $codes [expr {$count + 1}] coefficients coefficients_states.txt]
+    lassign [sample $path $idle [expr {$idle + $count}] $full_scale] x1 y
+    set gap [repeat_gap $start [lindex $x1 $warm] [lindex $y $warm] $repeat_tolerance]
 
-    # u changes in the previous p2 and is sampled in p1; the units of a code
-    # are selected in p1 of its cycle and used in its p2
-    set positive {}
-    set negative {}
-    foreach u $inputs {
-        lappend positive [format %.6f [expr {0.54 + 0.5 * $u * $full_scale}]]
-        lappend negative [format %.6f [expr {0.54 - 0.5 * $u * $full_scale}]]
-    }
-    set sources [list "vinp inp_src 0 [pwl $positive -15e-9]" "vinn inn_src 0 [pwl $negative -15e-9]"]
-    for {set unit 0} {$unit < 7} {incr unit} {
-        set selects {}
-        foreach code $codes {
-            lappend selects [expr {$unit < $code ? $vdd : 0}]
-        }
-        lappend sources "vsel$unit sel${unit}_src 0 [pwl $selects 7e-9]"
-    }
+    check_range $x1 $y [lsearch -all -not -exact [dict get $record segments] warm]
+    set fitted [measure $x1 $y $inputs $levels [dict get $record segments]]
 
-    set deck [spice::compose [file join $root benches coefficients.sp] $root \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {lofas_int1 lofas_int2} \
-        [list cycles [expr {$warm + $measured + 1}]]]
-    set deck [string map [list "\n.control\n" "\n[join $sources \n]\n\n.control\n"] $deck]
-    spice::run $env(SIGNOFF_DIR) $deck coefficients
-
-    lassign [sample [file join $env(SIGNOFF_DIR) coefficients_states.txt] $warm [expr {$warm + $measured}] $full_scale] x1 y
-    set fitted [fit $x1 $y [lrange $inputs $warm end] [lrange $levels $warm end]]
-    dict for {name pair} $fitted {
-        lassign $pair positive negative
-        puts [format "%s_high = %.5f" $name $positive]
-        puts [format "%s_low = %.5f" $name $negative]
+    foreach name {a1 b1 r c2 k} {
+        lassign [dict get $fitted $name] high low
+        puts [format "%s_high = %.5f" $name $high]
+        puts [format "%s_low = %.5f" $name $low]
     }
     dict for {name pair} [errors $fitted] {
-        lassign $pair worst gap
+        lassign $pair worst gap_pct
         puts [format "%s_error_pct = %.3f" $name $worst]
-        puts [format "%s_ends_pct = %.3f" $name $gap]
+        puts [format "%s_ends_pct = %.3f" $name $gap_pct]
     }
+    # printed for the record and judged by no row
+    foreach {name key} {x1_leak leak1 y_leak leak2 x1_offset offset1 y_offset offset2
+        x1_residual_rms first_rms y_residual_rms second_rms r_residual_rms resonator_rms} {
+        puts [format "%s = %.3e" $name [dict get $fitted $key]]
+    }
+    puts [format "warm_x1 = %.4f" [lindex $start 0]]
+    puts [format "warm_y = %.4f" [lindex $start 1]]
+    puts [format "warm_repeat = %.3e" $gap]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
