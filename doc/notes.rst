@@ -176,6 +176,10 @@ OTA1 scaled as a whole
   Cause: with every width and current of OTA1 times 1.5, its p1 margin at fast fell to 54.2 degrees, because the mirror pole stayed where it was while the crossover rose.
   Fix: the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with the crossover (57.7 degrees at fast, drawn).
 
+OTA1's p1 margin at ss with fast passives (unmet, crossed corner)
+  Cause: with OTA1's current raised for int1_settling, ota1_loop at ss, 1.08 V and -40 C with the fast passives reads 51.6 degrees in p1: the bcs resistors raise the bias current and the bcs capacitors shrink the loads, while the ss mirror pole stays low.
+  Fix: none kept. A 0.5 um mirror gave 55.0 degrees on the schematic there (52.4 with 0.6 um), less than the drawn leaf loses, and 63.0 at fast. The case is listed in signoff/pending (crossed_ota1_pm).
+
 Quantizer bench stopped at a crossed corner
   Cause: at ss with fast passives and y at 0.59 V, the run stopped on a too small time step at vrefp during the 5 ns supply ramp with uic.
   Fix: a 10 ns ramp, within the two cycles that the bench already gives the ladder to recover.
@@ -195,6 +199,22 @@ OTA2 with OTA1's lengths
 Coefficients bench without an operating point
   Cause: with the quantizer on y, the run found no operating point (its latches), and started from a supply ramp it would have run for about 26 minutes at slow.
   Fix: the coefficients bench loads y with nothing, and the second integrator's settling into the quantizer's input capacitors is not in its figures.
+
+Coefficients fit that could not see r
+  Cause: the first coefficients bench fitted one period of a sine driven with the ideal loop's codes. There y follows g v, so the r y term could not be told from a1 v, and the first equation had no term for the first integrator's leak (about -0.02 a cycle at typical and -0.03 at fast), which biased a1 and b1 at their ends. r read 29 to 142% off its design value.
+  Fix: holds of y at +0.5, 0 and -0.5 full scale with identical codes and inputs, so that cycle j of the outer holds compared with cycle j of the zero hold leaves r y alone, and leak and offset terms in both equations (printed, not judged).
+
+Memory of the moves in the holds
+  Cause: the first cycle of each hold still carries about 6e-4 of full scale from the move before it, with a different sign for each hold.
+  Fix: that cycle is left out of the comparison, which took the leftover error from 1.9e-4 to 3.1e-5 of full scale at typical.
+
+Charged floating plates at the start of the coefficients run
+  Cause: at slow the operating point fails and ngspice's transient fallback leaves the plates that float while the clocks are off (Cp, Cs's bottom plates, Cr, C2) with differential charge, which the first cycles flushed into x1 as a 0.08 full-scale jump. The open-loop plan then drove y to 1.28 full scale.
+  Fix: .ic on every such plate with no differential charge, and a short first run of the warm-up whose final state starts the plan of the main run; the main run must find that state again within 1e-3 of full scale.
+
+C2 enlarged on a biased fit
+  Cause: C2 went from 267 to 287 fF on the first fit's c2 of 0.945 at slow. With the leak terms the bench read 1.04 at typical and 1.06 at fast, 5.9% over, which missed coefficient_c2 at fast.
+  Fix: C2 is 13.6 um square (about 279 fF); c2 is then 0.9%, 1.8% and 3.2% from its design value at slow, typical and fast.
 
 Modulator runs over their time-out
   Cause: with the extracted leaves and the track-and-latch comparators a modulator run takes about 20 CPU minutes, and in the sign-off run on commit 145f2d1, with other simulations sharing the machine, all six reached the bench's 30-minute limit and gave no value.

@@ -17,14 +17,15 @@ namespace eval coefficients {
 
     # record layout in cycles, and the levels it visits
     variable warm 6
-    variable hold 6
+    variable hold 12
     variable transition 4
     variable wander 10
     variable level 0.5
     variable seed 20261220
 
-    # hold codes: v sums to zero, so x1 stays near zero while y rests
-    variable hold_codes {4 3 5 2 3 4}
+    # hold codes: v sums to zero over each half, so x1 stays near zero while
+    # y rests, and codes 1 to 6 keep the input within range
+    variable hold_codes {4 3 5 2 3 4 5 1 4 6 2 3}
 
     # the main run must find the warm-up's state again within this (FS)
     variable repeat_tolerance 1e-3
@@ -322,7 +323,31 @@ proc coefficients::fit_resonator {x1 y inputs levels zero high low fitted} {
         }
     }
     lassign [solve $rows $targets {r+ r-}] solution rms
-    return [list $solution $rms]
+    return [list $solution $rms [gap_sigma $rows $targets]]
+}
+
+# jackknife standard error of r+ - r-, leaving out one cycle of the holds (its
+# two rows) at a time. The rows of one cycle share the zero hold's cycle, so
+# their errors are correlated and the residual of the fit alone misstates it
+proc coefficients::gap_sigma {rows targets} {
+    set cycles [expr {[llength $rows] / 2}]
+    if {$cycles < 3} {
+        error "$cycles cycles of the holds are too few for the spread of r"
+    }
+    set gaps {}
+    for {set j 0} {$j < $cycles} {incr j} {
+        set first [expr {2 * $j}]
+        set kept_rows [lreplace $rows $first [expr {$first + 1}]]
+        set kept_targets [lreplace $targets $first [expr {$first + 1}]]
+        lassign [solve $kept_rows $kept_targets {r+ r-}] solution
+        lappend gaps [expr {[lindex $solution 0] - [lindex $solution 1]}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$gaps] / $cycles}]
+    set sum 0.0
+    foreach gap $gaps {
+        set sum [expr {$sum + ($gap - $mean) ** 2}]
+    }
+    return [expr {sqrt(($cycles - 1.0) / $cycles * $sum)}]
 }
 
 # error of the worse end from the design value, and the gap between the ends, in percent
@@ -366,10 +391,11 @@ proc coefficients::measure {x1 y inputs levels segments} {
 
     set fitted [fit $x1 $y $inputs $levels $rows]
     foreach _ {1 2} {
-        lassign [fit_resonator $x1 $y $inputs $levels $zero $high $low $fitted] resonator resonator_rms
+        lassign [fit_resonator $x1 $y $inputs $levels $zero $high $low $fitted] resonator resonator_rms gap_sigma
         set fitted [fit $x1 $y $inputs $levels $rows $resonator]
     }
     dict set fitted resonator_rms $resonator_rms
+    dict set fitted gap_sigma $gap_sigma
     return $fitted
 }
 
@@ -479,6 +505,7 @@ proc coefficients::simulate {root inputs codes cycles name waves} {
 
 proc coefficients::main {} {
     global env here
+    variable design
     variable idle
     variable warm
     variable repeat_tolerance
@@ -528,6 +555,7 @@ proc coefficients::main {} {
         puts [format "%s_ends_pct = %.3f" $name $gap_pct]
     }
     # printed for the record and judged by no row
+    puts [format "r_ends_uncertainty_pct = %.3f" [expr {[dict get $fitted gap_sigma] / [dict get $design r] * 100}]]
     foreach {name key} {x1_leak leak1 y_leak leak2 x1_offset offset1 y_offset offset2
         x1_residual_rms first_rms y_residual_rms second_rms r_residual_rms resonator_rms} {
         puts [format "%s = %.3e" $name [dict get $fitted $key]]
