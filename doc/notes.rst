@@ -174,7 +174,7 @@ Slow tail of the first integrator at slow
 
 OTA1 scaled as a whole
   Cause: with every width and current of OTA1 times 1.5, its p1 margin at fast fell to 54.2 degrees, because the mirror pole stayed where it was while the crossover rose.
-  Fix: the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with the crossover (57.7 degrees at fast, drawn).
+  Fix: the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with the crossover: 58.1 degrees at fast and 57.7 at slow with OTA1 drawn again.
 
 OTA1's p1 margin at ss with fast passives (unmet, crossed corner)
   Cause: with OTA1's current raised for int1_settling, ota1_loop at ss, 1.08 V and -40 C with the fast passives reads 51.6 degrees in p1: the bcs resistors raise the bias current and the bcs capacitors shrink the loads, while the ss mirror pole stays low.

@@ -17,15 +17,14 @@ namespace eval coefficients {
 
     # record layout in cycles, and the levels it visits
     variable warm 6
-    variable hold 12
+    variable hold 6
     variable transition 4
     variable wander 10
     variable level 0.5
     variable seed 20261220
 
-    # hold codes: v sums to zero over each half, so x1 stays near zero while
-    # y rests, and codes 1 to 6 keep the input within range
-    variable hold_codes {4 3 5 2 3 4 5 1 4 6 2 3}
+    # hold codes: v sums to zero, so x1 stays near zero while y rests
+    variable hold_codes {4 3 5 2 3 4}
 
     # the main run must find the warm-up's state again within this (FS)
     variable repeat_tolerance 1e-3

@@ -95,8 +95,9 @@ test double-resonator {an r of twice its value reads 100% off} {
 
 # x1 stepped by the first equation alone, with y where the plan puts it: an
 # integrator of the wrong sign runs away open loop, but the first equation
-# still holds cycle by cycle
-proc held {values} {
+# still holds cycle by cycle. extra adds its own step to x1 in the cycles it
+# names
+proc held {values {extra {}}} {
     set defaults {leak1 0.0 offset1 0.0}
     dict with defaults {}
     dict with values {}
@@ -105,7 +106,12 @@ proc held {values} {
     set x1_record [list $x1]
     set y_record {}
     set levels {}
+    set n 0
     foreach u [dict get $plan inputs] code [dict get $plan codes] state [lrange [dict get $plan states] 0 end-1] {
+        if {[dict exists $extra $n]} {
+            set x1 [expr {$x1 + [dict get $extra $n]}]
+        }
+        incr n
         set y [lindex $state 1]
         lappend y_record $y
         set v [coefficients::level_of $code]
@@ -152,6 +158,33 @@ test resonator-cancels {a wrong a1 or offset cancels between the holds} {
         [segment $segments high] [segment $segments low] $fitted] resonator
     format "%.5f %.5f" {*}$resonator
 } {0.01290 0.01290}
+
+test gap-exact {an exact record leaves no spread in the gap of r} {
+    set fitted [coefficients::measure {*}[record $ideal]]
+    expr {[dict get $fitted gap_sigma] < 1e-12}
+} 1
+
+# y rests at exactly +-0.5 and 0, so one extra step d in one of the 5
+# compared cycles moves that cycle's r by 2 d: the gap moves by 2 d / 5, and
+# the jackknife's standard error of the mean is 2 d / 5 as well (0.310% of r
+# for d = 1e-4)
+test gap-spread {one cycle off by a known step, in the high hold and then in the low one} {
+    set result {}
+    foreach segment {high low} {
+        set cycle [lindex [segment [dict get [coefficients::plan] segments] $segment] 3]
+        lassign [held $ideal [list $cycle 1e-4]] x1 y inputs levels segments
+        set fitted {b1 {0.5065 0.5065} a1 {0.5 0.5} leak1 0.0 offset1 0.0}
+        lassign [coefficients::fit_resonator $x1 $y $inputs $levels [lrange [segment $segments zero] 1 end] \
+            [lrange [segment $segments high] 1 end] [lrange [segment $segments low] 1 end] $fitted] resonator rms sigma
+        lassign $resonator high low
+        lappend result [format %.3f [expr {($high - $low) / 0.0129 * 100}]] [format %.4f [expr {$sigma / 0.0129 * 100}]]
+    }
+    set result
+} {-0.310 0.3101 -0.310 0.3101}
+
+test gap-few {two cycles of the holds cannot give a spread} {
+    list [catch {coefficients::gap_sigma {{-0.5 0} {0 0.5} {-0.5 0} {0 0.5}} {0.006 0.006 0.006 0.006}} message] $message
+} {1 {2 cycles of the holds are too few for the spread of r}}
 
 test swapped-dac {a dac of the wrong sign reads a negative a1} {
     lassign [held [dict merge $ideal {a1p -0.5 a1n -0.5}]] x1 y inputs levels segments

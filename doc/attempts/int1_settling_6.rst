@@ -31,7 +31,7 @@ Figures
   with them, OTA1 drawn again, C2 at 13.6 um                 18.9      extracted
   ========================================================== ========= ==========
 
-  With the whole of OTA1 times 1.5, ota1_loop at fast read 54.2 degrees in p1 (the mirror pole stays where it was while the crossover rises), so the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with it: 59.5 degrees on the schematic and 57.7 degrees with OTA1 drawn again (``signoff run signoff/lofas_ota1.toml``). With the Cr short at 5/10 um the run found no operating point, so the Cr gates stay as they were.
+  With the whole of OTA1 times 1.5, ota1_loop at fast read 54.2 degrees in p1 (the mirror pole stays where it was while the crossover rises), so the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with it: 59.5 degrees at fast on the schematic, and 58.1 at fast and 57.7 at slow with OTA1 drawn again (``signoff run signoff/lofas_ota1.toml``). With the Cr short at 5/10 um the run found no operating point, so the Cr gates stay as they were.
 
   The remaining error after 20 ns (0.27 mV at 20 ns, 0.05 mV at 43 ns on the schematic) follows the recovery of vcm, vcmo and ncas from their kicks at the p2 edge.
 

@@ -134,7 +134,7 @@ The project needs the `signoff` command, which judges every row against the lock
     make sim        # builds the logic and the layouts, simulates the modulator at typical, dc_in = +-0.5
     make test       # the Tcl measurement tests, then every configuration in signoff/ side by side
     make crossed    # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
-    make tolerance  # the modulator at typical with tight tolerances against its own, code by code
+    make tolerance  # the modulator at typical with ngspice's default tolerances against the bench's, code by code
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. `signoff sim signoff/lofas.toml BENCH --corner slow` runs one bench at one corner while designing.
 
