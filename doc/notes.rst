@@ -212,6 +212,10 @@ Charged floating plates at the start of the coefficients run
   Cause: at slow the operating point fails and ngspice's transient fallback leaves the plates that float while the clocks are off (Cp, Cs's bottom plates, Cr, C2) with differential charge, which the first cycles flushed into x1 as a 0.08 full-scale jump. The open-loop plan then drove y to 1.28 full scale.
   Fix: .ic on every such plate with no differential charge, and a short first run of the warm-up whose final state starts the plan of the main run; the main run must find that state again within 1e-3 of full scale.
 
+r between y's ends at slow (unmet)
+  Cause, in part: fitted cycle by cycle, r at the two ends of y differs by 2.4 to 2.9% in the cycles that follow a falling input step in the hold pattern (codes 5 to 2, 4 to 1, 6 to 2) and by -0.2 to 0.85% in the others, and those cycles also leave 2e-3 to 3e-3 of full scale in the first equation at the zero hold. The holds' inputs differ by about 0.013 of full scale (r y / b1), so an input path whose gain depends on the previous step reads as r. The gap is therefore set by how often such steps occur: 1.35% with the bench's 6-cycle holds, 2.2% with 12-cycle holds (a run outside CI). Whether the history is in Cr or in the input sampling was not found.
+  Fix: none yet. The bench prints r_ends_uncertainty_pct, a jackknife over the compared cycles (0.71% at slow), and the row stays in signoff/pending.
+
 C2 enlarged on a biased fit
   Cause: C2 went from 267 to 287 fF on the first fit's c2 of 0.945 at slow. With the leak terms the bench read 1.04 at typical and 1.06 at fast, 5.9% over, which missed coefficient_c2 at fast.
   Fix: C2 is 13.6 um square (about 279 fF); c2 is then 0.9%, 1.8% and 3.2% from its design value at slow, typical and fast.

@@ -58,73 +58,81 @@ The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from two runs on the same circuit. The sign-off run is `bash .ci/run` in a fresh clone of commit 145f2d1, with other simulations sharing the machine. Every row but the modulator's was judged there. Its modulator runs hit the bench's 30-minute time-out (now 60), so the modulator figures come from `signoff sim signoff/lofas.toml modulator --corner C --at dc_in=0.5,-0.5` in the work tree of commit d605939, whose cells and benches are those of 145f2d1. Each figure is marked by the netlist it was simulated on: "extracted" where the row's deck contains a drawn leaf (all rows but the quantizer's), "schematic" otherwise. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 053edec, beside ../shared, with nothing else running on the machine. Each figure is marked by the netlist it was simulated on: "extracted" where the row's deck contains a drawn leaf (all rows but the quantizer's), "schematic" otherwise. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0 / 0 | 0.0045 / 0 | 0.0045 / 0 | extracted | met |
-| power (mW) | at most 2.5, typical only | 1.490 | 0.832 | 2.668 | extracted | met |
-| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.8 | 65.0 | 62.8 | extracted | met |
-| ota1_cm_pm (deg) | at least 45 | 82.5 | 83.5 | 83.6 | extracted | met |
-| ota2_dm_pm (deg) | at least 55 | 80.4 | 81.7 | 76.4 | extracted | met |
-| ota2_cm_pm (deg) | at least 45 | 81.4 | 80.1 | 82.5 | extracted | met |
-| int1_settling (ns), settled value | at most 20 | 13.4 | 42.7 | 8.0 | extracted | unmet at slow, pending |
-| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 145 / 0 | 244 / 725 | 98 / 0 | extracted | met |
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0 | 0.0045 / 0 | extracted | met |
+| power (mW) | at most 2.5, typical only | 1.788 | 0.975 | 3.243 | extracted | met |
+| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 64.1 | 58.4 | 59.2 | extracted | met |
+| ota1_cm_pm (deg) | at least 45 | 83.0 | 85.1 | 85.1 | extracted | met |
+| ota2_dm_pm (deg) | at least 55 | 80.3 | 81.7 | 76.4 | extracted | met |
+| ota2_cm_pm (deg) | at least 45 | 82.0 | 79.8 | 82.8 | extracted | met |
+| int1_settling (ns), settled value | at most 20 | 10.1 | 18.9 | 6.5 | extracted | met |
+| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 188 / 0 | 314 / 736 | 126 / 0 | extracted | met |
 | sampler_thd (dB), 0.85 Vpp | at most -76 | -85.7 | -85.7 | -104.2 | extracted | met |
 | sampler_stress, 1.2 Vpp | at most 1.0 | 1.0059 | 1.0057 | 1.0083 | extracted | out of reach, pending |
 | quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | schematic | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | schematic | met |
-| coefficient_a1 (%), worse end | at most 5 | 0.89 | 0.66 | 2.78 | extracted | met |
-| coefficient_a1_ends (%) | at most 1 | 0.16 | 0.05 | 2.27 | extracted | unmet at fast, pending |
-| coefficient_b1 (%) | at most 5 | 0.73 | 0.26 | 3.24 | extracted | met |
-| coefficient_b1_ends (%) | at most 1 | 0.74 | 0.38 | 3.13 | extracted | unmet at fast, pending |
-| coefficient_r (%) | at most 5 | 61 | 29 | 142 | extracted | unmet, pending |
-| coefficient_r_ends (%) | at most 1 | 58 | 1.1 | 268 | extracted | unmet, pending |
-| coefficient_c2 (%) | at most 5 | 3.73 | 0.55 | 3.36 | extracted | met |
-| coefficient_c2_ends (%) | at most 1 | 0.42 | 0.03 | 0.42 | extracted | met |
-| coefficient_k (%) | at most 5 | 1.56 | 2.21 | 4.43 | extracted | met |
-| coefficient_k_ends (%) | at most 1 | 0.24 | 0.40 | 0.04 | extracted | met |
+| coefficient_a1 (%), worse end | at most 5 | 0.38 | 0.31 | 0.44 | extracted | met |
+| coefficient_a1_ends (%) | at most 1 | 0.45 | 0.39 | 0.49 | extracted | met |
+| coefficient_b1 (%) | at most 5 | 0.77 | 0.87 | 0.74 | extracted | met |
+| coefficient_b1_ends (%) | at most 1 | 0.46 | 0.61 | 0.70 | extracted | met |
+| coefficient_r (%) | at most 5 | 1.19 | 1.14 | 0.45 | extracted | met |
+| coefficient_r_ends (%), with the bench's uncertainty | at most 1 | 0.57 (0.25) | 1.35 (0.71) | 0.65 (0.32) | extracted | unmet at slow, pending |
+| coefficient_c2 (%) | at most 5 | 1.75 | 0.95 | 3.16 | extracted | met |
+| coefficient_c2_ends (%) | at most 1 | 0.14 | 0.16 | 0.77 | extracted | met |
+| coefficient_k (%) | at most 5 | 1.56 | 1.36 | 2.82 | extracted | met |
+| coefficient_k_ends (%) | at most 1 | 0.01 | 0.13 | 0.02 | extracted | met |
+
+The modulator bench's mean error carries the uncertainty of its loose tolerances: with ngspice's default tolerances the mean at +0.5 and typical is 0.50000 instead of 0.49554 (design review D7, doc/notes.rst).
 
 The drawn leaves' own configurations, each on its extracted leaf with the other cells as schematics, gave in the same sign-off run:
 
 | Configuration | Row | Typical | Slow | Fast | Verdict |
 |---|---|---|---|---|---|
-| lofas_ota1 | dm_pm (deg) | 66.9 | 64.4 | 61.8 | SIGNOFF PASS |
-| lofas_cmfb1 | cm_pm (deg) | 82.4 | 83.1 | 83.8 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| lofas_ota1 | dm_pm (deg) | 63.2 | 57.7 | 58.1 | SIGNOFF PASS |
+| lofas_cmfb1 | cm_pm (deg) | 83.0 | 84.7 | 85.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | lofas_boot | thd (dB) | -85.7 | -85.7 | -104.2 | SIGNOFF PASS |
-| lofas_dac | settling (ns) | 13.6 | 43.8 | 9.3 | SIGNOFF OPEN, settling pending at slow |
+| lofas_dac | settling (ns) | 10.1 | 18.4 | 7.2 | SIGNOFF PASS |
 
 The sampler bench also prints the largest gate-bulk and drain-bulk voltages over the supply, which the stress row does not count: 1.54, 1.65 and 1.46 (gate-bulk, 1.2 Vpp, typical, slow, fast), with the cascode's drain junction at the same value. Under inversion the channel screens the gate oxide from the bulk.
 
-The coefficients are fitted from one period of a 0.7 full-scale sine through both integrators, driven with the ideal loop's codes. The fit cannot resolve r, whose term moves x1 by under 0.008 of full scale a cycle, and the ends of a1 and b1 differ by 2 to 3% at fast, whose cause is not found. The first integrator's slow settling at slow is recorded in doc/attempts (int1_settling_1 to _5), and the crossed corners are in doc/crossed_corners.rst.
+The coefficients bench first runs six warm-up cycles and reads x1 and y, then plans the main record from that state and runs it again from the same start. y is moved to +0.5, 0 and -0.5 of full scale and held there for six cycles each, under the same codes and, but for r y, the same inputs, so that comparing each cycle of the outer holds with the same cycle of the zero hold leaves r y alone. Ten cycles of seeded random codes follow. a1, b1, c2 and k are fitted over the record with a leak and an offset term in each equation, and each coefficient is split at the sign of its own signal. r_ends_uncertainty_pct is a jackknife over the compared cycles. At slow r differs between y's ends in the cycles after a falling input step, which leaves coefficient_r_ends unmet there (doc/notes.rst).
+
+The first integrator's settling at slow took six recorded attempts (doc/attempts, int1_settling_1 to _6). The slow tail came from a single common-mode tie on Cs's bottom plates, and the main settling then needed half as much current again in OTA1.
+
+### Crossed corners
+
+Each block's shortest bench ran once, outside CI, at the nine crossed corners of corners/crossed.toml (`make crossed`), and doc/crossed_corners.rst holds the 99 rows. The int1_step, loop and bias runs were made on commit 6c0a5a4, whose cells and those benches are the sign-off run's, the quantizer runs on its bench, and the sampler runs earlier on the same cell and bench, unchanged since commit 4ece17d. Two rows miss. sampler_stress misses at every crossed corner, as at the locked ones (1.0040 to 1.0151). ota1_dm_pm reads 51.6 degrees in p1 at ss, 1.08 V and -40 C with the fast passives, a case that no locked corner can express. Both are listed in signoff/pending. Everything else holds, with int1_settling at 7.4 to 13.0 ns.
 
 ### Comparator offsets
 
-The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) find each comparator's trip point through the latch, to 0.25 mV. Every sample decided all 14 inputs correctly. The smallest preamp output at 15 mV was 49.3 to 67.5 mV, and the largest offset of a sample 1.1 to 5.4 mV. `tclsh scripts/offset_sigma.tcl build/signoff/lofas/spec/quantizer/slow_sample_*/post.log` gives:
+The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) find each comparator's trip point through the latch, to 0.25 mV. Every sample decided all 14 inputs correctly. The smallest preamp output at 15 mV was 49.3 to 67.4 mV, and the largest offset of a sample 1.1 to 5.4 mV. `tclsh scripts/offset_sigma.tcl build/signoff/lofas/spec/quantizer/slow_sample_*/post.log` gives:
 
 | Comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
 | mean (mV) | 0.08 | -0.42 | -0.54 | 0.01 | -0.23 | 0.73 | 0.43 |
-| sigma (mV) | 1.39 | 1.41 | 1.43 | 1.91 | 1.27 | 1.61 | 1.33 |
+| sigma (mV) | 1.39 | 1.41 | 1.43 | 1.91 | 1.26 | 1.61 | 1.33 |
 
 ### Run times
 
-The sign-off run above took 57 minutes of wall time for the five configurations side by side, with up to 14 other simulations (the crossed corners and a tolerance run) sharing the eight cores, so these wall-clock minutes from the run folders' file times overstate the CPU time, by up to about three times. They are not a CPU count.
+The sign-off run above took 57 minutes of wall time, from 17:06 to 18:03, for the five configurations side by side on the eight cores. The minutes below are wall time from each run folder's file times. With several simulations sharing each core at times they overstate the CPU time, and they are not a CPU count.
 
 | Configuration, bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| lofas, modulator | 6 | 30.0 (time-out) | 180 |
-| lofas, int1_step | 3 | 20.1 | 47.5 |
-| lofas, coefficients | 3 | 16.2 | 42.0 |
-| lofas, sampler | 6 | 5.9 | 33.9 |
-| lofas, quantizer | 36 | 1.1 | 32.4 |
-| lofas, ota1_loop and ota2_loop | 6 | 3.7 | 16.2 |
-| lofas, bias_start | 6 | 1.1 | 5.3 |
-| lofas_dac, int1_step | 3 | 19.0 | 48.3 |
-| lofas_boot, sampler | 3 | 20.8 | 61.6 |
-| lofas_ota1 and lofas_cmfb1, ota1_loop | 6 | 3.1 | 13.3 |
+| lofas, modulator | 6 | 29.4 | 174.0 |
+| lofas, coefficients | 3 | 17.2 | 49.7 |
+| lofas, sampler | 6 | 6.9 | 40.1 |
+| lofas, quantizer | 36 | 1.2 | 38.4 |
+| lofas, int1_step | 3 | 13.4 | 35.0 |
+| lofas, ota1_loop and ota2_loop | 6 | 2.8 | 12.6 |
+| lofas, bias_start | 6 | 1.2 | 6.1 |
+| lofas_boot, sampler | 3 | 13.1 | 38.9 |
+| lofas_dac, int1_step | 3 | 11.4 | 30.9 |
+| lofas_ota1 and lofas_cmfb1, ota1_loop | 6 | 3.0 | 11.5 |
 
-The six modulator runs of that separate command ran side by side with two crossed-corner runs on the eight cores and took 19.9 to 21.1 minutes each, which is close to their CPU time. Both the 30-minute goal for CI on 8 cores and the 200 CPU-minute goal for the whole run are likely missed: the modulator bench alone, with the extracted leaves and the track-and-latch comparators, takes about 20 CPU minutes a run.
+The runs add up to 437 minutes of wall time. Both the 30-minute goal for CI on 8 cores and the 200 CPU-minute goal for the whole run are missed: the modulator bench alone, with the extracted leaves and the track-and-latch comparators, takes about 20 CPU minutes a run.
 
 
 ## Use
