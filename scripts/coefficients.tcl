@@ -35,6 +35,11 @@ namespace eval coefficients {
     variable range {x1 0.4 y 0.8}
 }
 
+# a finite number as ngspice writes it; nan and inf are not
+proc coefficients::is_number {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+}
+
 proc coefficients::level_of {code} {
     return [expr {(2.0 * $code - 7) / 7.0}]
 }
@@ -76,7 +81,7 @@ proc coefficients::plan {{start {}}} {
             error "the start state is not a pair {x1 y}: $start"
         }
         foreach value $start {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            if {![is_number $value]} {
                 error "the start state holds a value that is not a number: $value"
             }
         }
@@ -231,7 +236,7 @@ proc coefficients::check_lengths {x1 y inputs levels} {
         error "the records disagree in length"
     }
     foreach value [concat $x1 $y $inputs $levels] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![is_number $value]} {
             error "the records hold a value that is not a number: $value"
         }
     }
@@ -460,7 +465,7 @@ proc coefficients::sources {inputs codes vdd full_scale} {
 proc coefficients::repeat_gap {start x1 y tolerance} {
     set gap 0.0
     foreach expected $start found [list $x1 $y] {
-        if {![string is double -strict $found] || [string match -nocase *n* $found]} {
+        if {![is_number $found]} {
             error "the main run's state is not a number: $found"
         }
         set gap [expr {max($gap, abs($found - $expected))}]
