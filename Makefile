@@ -30,7 +30,7 @@ LEAVES := lofas_ota1 lofas_cmfb1 lofas_boot lofas_dac
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) $(BUILD)/extracted/lofas_ota1.spice
 
 $(BUILD)/gds/%.gds: layout/%.tcl
 	rm -rf $(BUILD)/gds/$*.work $@
@@ -38,6 +38,16 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 	cd $(BUILD)/gds/$*.work && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(abspath layout/$*.tcl) < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	test -s $@ || (cat $(BUILD)/gds/$*.work/magic.log; echo "no gds written for $*"; exit 1)
+
+# the first amplifier's own extraction, its fingers merged (scripts/extract.tcl)
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds scripts/extract.tcl cells/%.spice
+	rm -rf $(BUILD)/extracted/$*.work $@
+	mkdir -p $(BUILD)/extracted/$*.work
+	cd $(BUILD)/extracted/$*.work && CELL=$* GDS_IN=$(abspath $<) SCHEMATIC=$(abspath cells/$*.spice) \
+		NETLIST_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath scripts/extract.tcl) < /dev/null > extract.log 2>&1 \
+		|| (cat extract.log; exit 1)
+	test -s $@ || (cat $(BUILD)/extracted/$*.work/extract.log; echo "no netlist written for $*"; exit 1)
 
 unit:
 	tclsh tests/all.tcl
@@ -61,11 +71,13 @@ signoff: cosim layout
 	for config in $(CONFIGS); do \
 		(signoff run signoff/$$config.toml > $(BUILD)/verdicts/$$config.log 2>&1; \
 		 echo $$? > $(BUILD)/verdicts/$$config.status) & \
-	done; wait
+	done; wait; times > $(BUILD)/verdicts/cpu.txt
 	status=0; for config in $(CONFIGS); do \
 		cat $(BUILD)/verdicts/$$config.log; \
 		test "$$(cat $(BUILD)/verdicts/$$config.status)" = 0 || status=1; \
-	done; exit $$status
+	done; \
+	echo "cpu time of every sign-off run, user and system: $$(tail -n 1 $(BUILD)/verdicts/cpu.txt)"; \
+	exit $$status
 
 test: unit signoff
 

@@ -298,7 +298,7 @@ if {[catch {
         set ys [lsort -real $ys]
         set sx [dict get $spine_x $net]
         rect metal3 [expr {$sx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$sx + 0.2}] [expr {[lindex $ys end] + 0.2}]
-        if {$net in {vdd vss outp outn}} {
+        if {$net in {vdd vss outp outn tail}} {
             put_label $net metal3 $sx [lindex $ys end]
         }
     }

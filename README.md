@@ -45,7 +45,7 @@ Every wide transmission gate in the signal path is drawn in NMOS fingers of 5 um
 
 ## Layout
 
-The four drawn leaves are built by `make layout` from one Magic script each (layout/), from the kit's device generators, and the GDS is never committed. Each passes the kit's DRC deck and LVS in its own configuration (signoff/NAME.toml) and is extracted with capacitance only.
+The four drawn leaves are built by `make layout` from one Magic script each (layout/), from the kit's device generators, and the GDS is never committed. Each passes the kit's DRC deck and LVS in its own configuration (signoff/NAME.toml) and is extracted with capacitance only. The first amplifier's netlist is the project's own (`make layout` runs scripts/extract.tcl on its GDS into build/extracted/): Magic extracts the flattened layout with every wiring capacitor, as for the others, and merges the parallel fingers of each device into one instance with m, which takes the amplifier from 194 devices to 17. The first 10 cycles of the modulator at typical, run side by side on both netlists, took 92 s of analysis against 117 s. signoff checks that this netlist matches the schematic and holds Magic's capacitance, and in its own configuration it gave the same phase margins as signoff's extraction to 1e-4 degree.
 
 | Leaf | Area (um2) | Wiring (fF) | Matching |
 |---|---|---|---|
