@@ -75,14 +75,17 @@ xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcxn x1n vss cap_cmim w=16.3u l=16.3u
 
 * resonator: cr = 27 fF, fed from the opposite side of y for -r y
+* y's sides swing 0.39 to 0.69 V, across a small gate's dead zone at slow: at
+* 0.5/1 um, cr sampled y to a level-dependent fraction and r read 1.35% apart
+* between y's ends, so its y gates are 2/4 um in two fingers
 xcrp crtp crbp cap_cmim w=4.2u l=4.2u
 xmcrvp crtp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmcrsp crtp p2 sump vss sg13_lv_nmos w=1u l=0.13u
-xcryp crbp yn p1d p1db vdd vss lofas_tgate wn=0.5u wp=1u
+xcryp crbp yn p1d p1db vdd vss lofas_tgate wn=2u wp=4u ng=2
 xcrn crtn crbn cap_cmim w=4.2u l=4.2u
 xmcrvn crtn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmcrsn crtn p2 sumn vss sg13_lv_nmos w=1u l=0.13u
-xcryn crbn yp p1d p1db vdd vss lofas_tgate wn=0.5u wp=1u
+xcryn crbn yp p1d p1db vdd vss lofas_tgate wn=2u wp=4u ng=2
 xcrshort crbp crbn p2 p2b vdd vss lofas_tgate wn=0.5u wp=1u
 
 * dac: 7 + 7 units on the summing nodes
