@@ -65,6 +65,18 @@ xcpon cpon outn p1 p1b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcpshort cpop cpon p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 
+* phase-1 load: one unit across the outputs in p1 only, for p1 margin at ss
+* with fast passives, where cp's 40/80 um output gates (0.85 kohm at 0.51 V)
+* put a pole near the p1 crossover. widening those gates instead doubled
+* their signal-dependent charge on the summing nodes at the p1 edge, which
+* took b1_ends to 1.9% and r_ends to 1.2% at fast
+xcl clp cln cap_cmim w=10u l=10u
+xclp clp outp p1 p1b vdd vss lofas_tgate wn=10u wp=20u ng=2
+xcln cln outn p1 p1b vdd vss lofas_tgate wn=10u wp=20u ng=2
+* shorted in p2 and held at vcmo, so every p1 starts from the same charge
+xclshort clp cln p2 p2b vdd vss lofas_tgate wn=2u wp=4u
+xclcm clp vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+
 * output hold: x1 follows the amplifier in p2 and rests on cx in p1,
 * because the amplifier output moves while it carries the cds charge;
 * 40/80 um in 5 um fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow,
