@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - C2 sampled x1 (0.44 to 0.56 V) through 1/2 um transmission gates and was shorted by another in p2. At slow such a gate is 60 to 115 kohm there, so up to 44% of a step stayed on C2, and in a whole-loop run at slow c2 came out near 0.32 and the SNDR about 8 dB below the ideal loop's.
      - Every signal-path gate is sized from its resistance at its own level at slow. The dead zone of a transmission gate moves with its finger width (a 40 um finger peaks near 0.7 V at 130 kohm, a 1 um finger near 0.55 V), so wide gates are drawn in NMOS fingers of 5 um or less, with PMOS fingers twice that (40/80 um in eight fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow), C2's gates are 10/20 um in two fingers, the common-mode ties of Cp and C2 are 4/8 um, and Cs has a matched pair of 10/20 um ties (doc/notes.rst).
-     - coefficients, a command bench that drives both integrators through a sequence planned from their measured state after a warm-up, with holds of y at +0.5, 0 and -0.5 full scale under identical codes for r, and fits a1, b1, c2 and k with leak and offset terms at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner; all are met but coefficient_r_ends at slow (1.35%, pending)
+     - coefficients, a command bench that drives both integrators through a sequence planned from their measured state after a warm-up, with holds of y at +0.5, 0 and -0.5 full scale under identical codes for r, and fits a1, b1, c2 and k with leak and offset terms at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner; all are met: coefficient_r_ends at slow read 1.35% until Cr's y gates were widened from 0.5/1 to 2/4 um (doc/notes.rst)
    * - D2
      - not confirmed
      - A scaling of the 40/80 um gate's resistance to the 0.5/1 um Cr gates predicted Cr sampling 24% short at large y. Simulated, 30 fF from 0.54 V reaches 0.36 to 0.72 V within 0.17% in 23.5 ns.

@@ -176,9 +176,10 @@ OTA1 scaled as a whole
   Cause: with every width and current of OTA1 times 1.5, its p1 margin at fast fell to 54.2 degrees, because the mirror pole stayed where it was while the crossover rose.
   Fix: the NMOS mirror and cascodes keep their widths and run at the higher current, which moves their pole up with the crossover: 58.1 degrees at fast and 57.7 at slow with OTA1 drawn again.
 
-OTA1's p1 margin at ss with fast passives (unmet, crossed corner)
-  Cause: with OTA1's current raised for int1_settling, ota1_loop at ss, 1.08 V and -40 C with the fast passives reads 51.6 degrees in p1: the bcs resistors raise the bias current and the bcs capacitors shrink the loads, while the ss mirror pole stays low.
-  Fix: none kept. A 0.5 um mirror gave 55.0 degrees on the schematic there (52.4 with 0.6 um), less than the drawn leaf loses, and 63.0 at fast. The case is listed in signoff/pending (crossed_ota1_pm).
+OTA1's p1 margin at ss with fast passives (crossed corner)
+  Cause: with OTA1's current raised for int1_settling, ota1_loop at ss, 1.08 V and -40 C with the fast passives read 51.6 degrees in p1 (52.4 on the schematic). In p1 the amplifier is closed through Cp, and Cp's 40/80 um output gates sit near 0.51 V there, where only their NMOS conducts (0.85 kohm with 1 mV across). That resistance in series with Cp puts a pole near the p1 crossover: widening those gates to 80/160 um gave 8.1 degrees, and doubling the summing-node switch 1.1. A 0.5 um mirror had given 55.0 degrees on the schematic, less than the drawn leaf loses, and was not kept.
+  Tried and not kept, each against its own runs: an NMOS-only output switch of 80 or 120 um (margins met, but int1_settling at slow 19.8 and 19.9 ns, the NMOS being 7.5 kohm at 0.60 V, and the summing nodes pulled 25 to 35 mV down by its unbalanced charge); 80/80 um gates (19.2 ns); 80/160 um gates (all margins met and 18.9 ns, but the coefficients at fast missed b1_ends at 1.86% and r_ends at 1.22%, because the gates' signal-dependent charge at the p1 edge doubled with their width and reaches the summing nodes through Cp).
+  Fix: a p1-only load of one unit (150 fF) across the amplifier outputs, through 10/20 um gates, its plates shorted and held at vcmo in p2. On the drawn leaf the p1 margin at ss with fast passives is 58.1 degrees; the locked corners read 67.6, 64.3 and 63.0 in p1, int1_settling at slow 18.87 ns, and the coefficients at fast improved at every end but c2's (0.77 to 0.80%) (runs made in a clone of commit 4b20011 with the change alone).
 
 Quantizer bench stopped at a crossed corner
   Cause: at ss with fast passives and y at 0.59 V, the run stopped on a too small time step at vrefp during the 5 ns supply ramp with uic.
@@ -212,9 +213,13 @@ Charged floating plates at the start of the coefficients run
   Cause: at slow the operating point fails and ngspice's transient fallback leaves the plates that float while the clocks are off (Cp, Cs's bottom plates, Cr, C2) with differential charge, which the first cycles flushed into x1 as a 0.08 full-scale jump. The open-loop plan then drove y to 1.28 full scale.
   Fix: .ic on every such plate with no differential charge, and a short first run of the warm-up whose final state starts the plan of the main run; the main run must find that state again within 1e-3 of full scale.
 
-r between y's ends at slow (unmet)
-  Cause, in part: fitted cycle by cycle, r at the two ends of y differs by 2.4 to 2.9% in the cycles that follow a falling input step in the hold pattern (codes 5 to 2, 4 to 1, 6 to 2) and by -0.2 to 0.85% in the others, and those cycles also leave 2e-3 to 3e-3 of full scale in the first equation at the zero hold. The holds' inputs differ by about 0.013 of full scale (r y / b1), so an input path whose gain depends on the previous step reads as r. The gap is therefore set by how often such steps occur: 1.35% with the bench's 6-cycle holds, 2.2% with 12-cycle holds (a run outside CI). Whether the history is in Cr or in the input sampling was not found.
-  Fix: none yet. The bench prints r_ends_uncertainty_pct, a jackknife over the compared cycles (0.71% at slow), and the row stays in signoff/pending.
+r between y's ends at slow
+  Cause: Cr samples y through gates of 0.5/1 um, and y's sides sit between 0.39 and 0.69 V, across such a gate's dead zone at slow (about 280 kohm near 0.55 V against Cr's 27 fF, three time constants in p1d). Cr therefore took a fraction of y that depended on its level, and r read 1.35% apart between y's ends (limit 1), with the bench's own uncertainty at 0.71%. The gap came mostly in the cycles after a falling input step, which first pointed at the input path. Runs of the coefficients bench at slow on the schematics settled it: with Cr's seven switches ideal the gap was 0.09%, and with an ideal input switch in place of lofas_boot it was 0.55%. A run with reltol 1e-5 read 1.25%, so the gap was not numerical.
+  Fix: Cr's y gates are 2/4 um in two fingers. ``signoff sim signoff/lofas.toml coefficients`` on commit 5e9b95e, with the drawn leaves, read r_ends 0.60%, 0.33% and 0.65% at typical, slow and fast (uncertainty 0.13, 0.66 and 0.34), and r 1.46%, 0.62% and 0.60% from its design value. Gates of 1/2 um left the slow record with y beyond its range (next entry).
+
+Coefficient records that leave their range
+  Cause, in part: the record is planned open loop from the design coefficients and the warm-up's end state, and the first integrator's offset (about 1.3e-3 of full scale a cycle at slow) is not in the plan, so y drifts as the record goes on. Two runs outside CI at slow ended with y beyond 0.8 of full scale and no figures: Cr's gates at 1/2 um (y[38] = 1.06, late in the record, as such a drift would give) and all cells as schematics (y[6] = 1.5, early, which the drift does not explain; not found).
+  Fix: none yet. The bench fails such a record rather than fitting it. The runs on the drawn leaves named above stayed in range.
 
 C2 enlarged on a biased fit
   Cause: C2 went from 267 to 287 fF on the first fit's c2 of 0.945 at slow. With the leak terms the bench read 1.04 at typical and 1.06 at fast, 5.9% over, which missed coefficient_c2 at fast.
