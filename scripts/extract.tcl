@@ -1,9 +1,7 @@
 # magic script: a drawn leaf's capacitance-only netlist with its parallel
-# fingers merged into one device each (m), wrapped in the schematic's ports
-#
-# The merge keeps every finger's own diffusion areas and every wiring
-# capacitor; it only cuts the devices that each simulation evaluates (the
-# first amplifier goes from 194 to 17).
+# fingers merged into one device each (m), wrapped in the schematic's ports.
+# the merge keeps every finger's diffusion areas and every wiring capacitor
+# and only cuts the devices that each simulation evaluates
 
 foreach name {CELL GDS_IN SCHEMATIC NETLIST_OUT} {
     if {![info exists ::env($name)]} {

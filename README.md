@@ -58,32 +58,32 @@ The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 053edec, beside ../shared, with nothing else running on the machine. Each figure is marked by the netlist it was simulated on: "extracted" where the row's deck contains a drawn leaf (all rows but the quantizer's), "schematic" otherwise. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 8520605, beside ../shared, with nothing else running on the machine. Each figure is marked by the netlist it was simulated on: "extracted" where the row's deck contains a drawn leaf (all rows but the quantizer's), "schematic" otherwise. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0 | 0.0045 / 0 | extracted | met |
-| power (mW) | at most 2.5, typical only | 1.788 | 0.975 | 3.243 | extracted | met |
-| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 64.1 | 58.4 | 59.2 | extracted | met |
-| ota1_cm_pm (deg) | at least 45 | 83.0 | 85.1 | 85.1 | extracted | met |
-| ota2_dm_pm (deg) | at least 55 | 80.3 | 81.7 | 76.4 | extracted | met |
-| ota2_cm_pm (deg) | at least 45 | 82.0 | 79.8 | 82.8 | extracted | met |
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0.0045 | 0 / 0.0045 | 0 / 0 | extracted | met |
+| power (mW) | at most 2.5, typical only | 1.790 | 0.977 | 3.245 | extracted | met |
+| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.6 | 64.3 | 63.0 | extracted | met |
+| ota1_cm_pm (deg) | at least 45 | 83.0 | 84.9 | 85.1 | extracted | met |
+| ota2_dm_pm (deg) | at least 55 | 79.7 | 83.8 | 76.3 | extracted | met |
+| ota2_cm_pm (deg) | at least 45 | 81.5 | 81.2 | 82.7 | extracted | met |
 | int1_settling (ns), settled value | at most 20 | 10.1 | 18.9 | 6.5 | extracted | met |
 | bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 188 / 0 | 314 / 736 | 126 / 0 | extracted | met |
 | sampler_thd (dB), 0.85 Vpp | at most -76 | -85.7 | -85.7 | -104.2 | extracted | met |
 | sampler_stress, 1.2 Vpp | at most 1.0 | 1.0059 | 1.0057 | 1.0083 | extracted | out of reach, pending |
 | quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | schematic | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | schematic | met |
-| coefficient_a1 (%), worse end | at most 5 | 0.38 | 0.31 | 0.44 | extracted | met |
-| coefficient_a1_ends (%) | at most 1 | 0.45 | 0.39 | 0.49 | extracted | met |
-| coefficient_b1 (%) | at most 5 | 0.77 | 0.87 | 0.74 | extracted | met |
-| coefficient_b1_ends (%) | at most 1 | 0.46 | 0.61 | 0.70 | extracted | met |
-| coefficient_r (%) | at most 5 | 1.19 | 1.14 | 0.45 | extracted | met |
-| coefficient_r_ends (%), with the bench's uncertainty | at most 1 | 0.57 (0.25) | 1.35 (0.71) | 0.65 (0.32) | extracted | unmet at slow, pending |
-| coefficient_c2 (%) | at most 5 | 1.75 | 0.95 | 3.16 | extracted | met |
-| coefficient_c2_ends (%) | at most 1 | 0.14 | 0.16 | 0.77 | extracted | met |
-| coefficient_k (%) | at most 5 | 1.56 | 1.36 | 2.82 | extracted | met |
-| coefficient_k_ends (%) | at most 1 | 0.01 | 0.13 | 0.02 | extracted | met |
+| coefficient_a1 (%), worse end | at most 5 | 0.55 | 0.21 | 0.25 | extracted | met |
+| coefficient_a1_ends (%) | at most 1 | 0.26 | 0.27 | 0.35 | extracted | met |
+| coefficient_b1 (%) | at most 5 | 0.16 | 0.31 | 0.32 | extracted | met |
+| coefficient_b1_ends (%) | at most 1 | 0.11 | 0.18 | 0.35 | extracted | met |
+| coefficient_r (%) | at most 5 | 1.60 | 0.68 | 0.23 | extracted | met |
+| coefficient_r_ends (%), with the bench's uncertainty | at most 1 | 0.54 (0.08) | 0.32 (0.85) | 0.25 (0.21) | extracted | met |
+| coefficient_c2 (%) | at most 5 | 1.79 | 0.76 | 3.17 | extracted | met |
+| coefficient_c2_ends (%) | at most 1 | 0.13 | 0.16 | 0.80 | extracted | met |
+| coefficient_k (%) | at most 5 | 1.56 | 1.36 | 2.78 | extracted | met |
+| coefficient_k_ends (%) | at most 1 | 0.01 | 0.14 | 0.01 | extracted | met |
 
 The modulator bench's mean error carries the uncertainty of its loose tolerances: with ngspice's default tolerances the mean at +0.5 and typical is 0.50000 instead of 0.49554 (design review D7, doc/notes.rst).
 
@@ -91,10 +91,10 @@ The drawn leaves' own configurations, each on its extracted leaf with the other 
 
 | Configuration | Row | Typical | Slow | Fast | Verdict |
 |---|---|---|---|---|---|
-| lofas_ota1 | dm_pm (deg) | 63.2 | 57.7 | 58.1 | SIGNOFF PASS |
-| lofas_cmfb1 | cm_pm (deg) | 83.0 | 84.7 | 85.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| lofas_ota1 | dm_pm (deg) | 66.8 | 63.8 | 62.2 | SIGNOFF PASS |
+| lofas_cmfb1 | cm_pm (deg) | 83.0 | 84.5 | 85.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | lofas_boot | thd (dB) | -85.7 | -85.7 | -104.2 | SIGNOFF PASS |
-| lofas_dac | settling (ns) | 10.1 | 18.4 | 7.2 | SIGNOFF PASS |
+| lofas_dac | settling (ns) | 10.2 | 18.4 | 7.3 | SIGNOFF PASS |
 
 The sampler bench also prints the largest gate-bulk and drain-bulk voltages over the supply, which the stress row does not count: 1.54, 1.65 and 1.46 (gate-bulk, 1.2 Vpp, typical, slow, fast), with the cascode's drain junction at the same value. Under inversion the channel screens the gate oxide from the bulk.
 
@@ -117,23 +117,24 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 ### Run times
 
-The sign-off run above took 57 minutes of wall time, from 17:06 to 18:03, for the five configurations side by side on the eight cores. The minutes below are wall time from each run folder's file times. With several simulations sharing each core at times they overstate the CPU time, and they are not a CPU count.
+The sign-off run above took 41.7 minutes of wall time, from 22:24:37 to 23:06:19, for the five configurations side by side on the eight cores. `make signoff` prints the CPU time of every sign-off run, which the shell takes from the kernel's count for its finished child processes: 268.0 minutes user and 1.4 system, 269.4 CPU minutes in all. The previous sign-off run, on commit 053edec, took 57 minutes of wall time.
 
-| Configuration, bench | Runs | Longest run (min) | All runs (min) |
-|---|---|---|---|
-| lofas, modulator | 6 | 29.4 | 174.0 |
-| lofas, coefficients | 3 | 17.2 | 49.7 |
-| lofas, sampler | 6 | 6.9 | 40.1 |
-| lofas, quantizer | 36 | 1.2 | 38.4 |
-| lofas, int1_step | 3 | 13.4 | 35.0 |
-| lofas, ota1_loop and ota2_loop | 6 | 2.8 | 12.6 |
-| lofas, bias_start | 6 | 1.2 | 6.1 |
-| lofas_boot, sampler | 3 | 13.1 | 38.9 |
-| lofas_dac, int1_step | 3 | 11.4 | 30.9 |
-| lofas_ota1 and lofas_cmfb1, ota1_loop | 6 | 3.0 | 11.5 |
+The split by bench below is an estimate from each run folder's file times, where a run that shared the eight cores with n others is counted at 8/n of its wall time. Over the whole run it adds up to 266.4 minutes, against the 269.4 measured.
 
-The runs add up to 437 minutes of wall time. Both the 30-minute goal for CI on 8 cores and the 200 CPU-minute goal for the whole run are missed: the modulator bench alone, with the extracted leaves and the track-and-latch comparators, takes about 20 CPU minutes a run.
+| Configuration, bench | Runs | Longest run, wall (min) | All runs, wall (min) | All runs, CPU estimate (min) |
+|---|---|---|---|---|
+| lofas, modulator | 6 | 23.0 | 135.2 | 107.8 |
+| lofas, sampler | 6 | 6.7 | 33.7 | 33.6 |
+| lofas, coefficients | 3 | 11.2 | 32.6 | 32.6 |
+| lofas, quantizer | 36 | 1.0 | 30.7 | 30.7 |
+| lofas_boot, sampler | 3 | 11.5 | 33.8 | 20.1 |
+| lofas, int1_step | 3 | 9.6 | 25.0 | 19.2 |
+| lofas_dac, int1_step | 3 | 9.1 | 26.8 | 15.0 |
+| lofas, ota1_loop and ota2_loop | 6 | 1.6 | 7.0 | 3.7 |
+| lofas_ota1 and lofas_cmfb1, ota1_loop | 6 | 1.1 | 6.0 | 2.7 |
+| lofas, bias_start | 6 | 0.2 | 1.0 | 1.0 |
 
+Both goals are still missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The modulator takes about 18 CPU minutes a run. Its expanded deck holds 769 MOS devices (ngspice's `listing e` at typical), against the plan's budget of 500 devices, and the seven comparators alone are 343 of them. A PSP device costs about 12 us a Newton iteration. The first amplifier's own extraction (Layout) took about a fifth off a modulator run (92 against 117 s of analysis for its first 10 cycles); its effect on the other decks was not measured apart. The coefficients runs were started last, about 29 minutes into the run, and set its end.
 
 ## Use
 
