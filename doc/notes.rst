@@ -215,7 +215,7 @@ Charged floating plates at the start of the coefficients run
 
 r between y's ends at slow
   Cause: Cr samples y through gates of 0.5/1 um, and y's sides sit between 0.39 and 0.69 V, across such a gate's dead zone at slow (about 280 kohm near 0.55 V against Cr's 27 fF, three time constants in p1d). Cr therefore took a fraction of y that depended on its level, and r read 1.35% apart between y's ends (limit 1), with the bench's own uncertainty at 0.71%. The gap came mostly in the cycles after a falling input step, which first pointed at the input path. Runs of the coefficients bench at slow on the schematics settled it: with Cr's seven switches ideal the gap was 0.09%, and with an ideal input switch in place of lofas_boot it was 0.55%. A run with reltol 1e-5 read 1.25%, so the gap was not numerical.
-  Fix: Cr's y gates are 2/4 um in two fingers. ``signoff sim signoff/lofas.toml coefficients`` on commit 5e9b95e, with the drawn leaves, read r_ends 0.60%, 0.33% and 0.65% at typical, slow and fast (uncertainty 0.13, 0.66 and 0.34), and r 1.46%, 0.62% and 0.60% from its design value. The sign-off run on commit 8520605, with the p1-only load below, read 0.54%, 0.32% and 0.25%. Gates of 1/2 um left the slow record with y beyond its range (next entry).
+  Fix: Cr's y gates are 2/4 um in two fingers. ``signoff sim signoff/lofas.toml coefficients`` on commit 5e9b95e, with the drawn leaves, read r_ends 0.60%, 0.33% and 0.65% at typical, slow and fast (uncertainty 0.13, 0.66 and 0.34), and r 1.46%, 0.62% and 0.60% from its design value. The sign-off run on commit 8520605, with the p1-only load (above), read 0.54%, 0.32% and 0.25%. Gates of 1/2 um left the slow record with y beyond its range (next entry).
 
 Coefficient records that leave their range
   Cause, in part: the record is planned open loop from the design coefficients and the warm-up's end state, and the first integrator's offset (about 1.3e-3 of full scale a cycle at slow) is not in the plan, so y drifts as the record goes on. Two runs outside CI at slow ended with y beyond 0.8 of full scale and no figures: Cr's gates at 1/2 um (y[38] = 1.06, late in the record, as such a drift would give) and all cells as schematics (y[6] = 1.5, early, which the drift does not explain; not found).
