@@ -74,8 +74,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - coefficients, a command bench that drives both integrators through a sequence planned from their measured state after a warm-up, with holds of y at +0.5, 0 and -0.5 full scale under identical codes for r, and fits a1, b1, c2 and k with leak and offset terms at both ends of each signal's range; the project's rows coefficient_* hold each within 5% of its design value and within 1% between the ends, at every corner; all are met: coefficient_r_ends at slow read 1.35% until Cr's y gates were widened from 0.5/1 to 2/4 um (doc/notes.rst)
    * - D2
      - not confirmed
-     - A scaling of the 40/80 um gate's resistance to the 0.5/1 um Cr gates predicted Cr sampling 24% short at large y. Simulated, 30 fF from 0.54 V reaches 0.36 to 0.72 V within 0.17% in 23.5 ns.
-     - None needed for Cr. D1's rule covers it.
+     - A scaling of the 40/80 um gate's resistance to the 0.5/1 um Cr gates predicted Cr sampling 24% short at large y. Simulated, 30 fF from 0.54 V reaches 0.36 to 0.72 V within 0.17% in 23.5 ns. The prediction was not confirmed, but the coefficients bench later found the same gates at fault on a smaller scale: r read 1.35% apart between y's ends at slow.
+     - Cr's y gates are 2/4 um in two fingers, which took that gap to 0.32% (doc/notes.rst).
      - coefficients (r)
    * - D3
      - moderate

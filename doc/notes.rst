@@ -230,8 +230,8 @@ Modulator runs over their time-out
   Fix: the modulator bench's limit is 60 minutes. The run time itself is still over its goal (README).
 
 Every finger of the drawn amplifier simulated on its own
-  Cause: Magic extracts each gate finger as a device, so the drawn OTA1 entered every deck as 194 devices against 13 in its schematic, and a PSP device costs about 12 us a Newton iteration. The first 10 cycles of the modulator at typical took 98 s with OTA1's schematic against 132 s with the extracted leaf.
-  Fix: OTA1's netlist is the project's own extraction (scripts/extract.tcl), flattened and with parallel fingers merged into one device with m, 17 devices in all. Its first cut left out pre_layout=0, so the model added its own fringe capacitance on top of the extracted wiring and every p1 margin read 1.5 degrees low; with it the three margins of lofas_ota1 equal those on signoff's extraction to 1e-4 degree. The same 10 cycles took 92 s against 117 s on the old netlist, run side by side. The bootstrapped switch keeps signoff's extraction, because Magic read from its GDS gives no device for the rppd delay resistor.
+  Cause: Magic extracts each gate finger as a device, so the drawn OTA1 entered every deck as 194 devices against 13 in its schematic, and a PSP device costs about 12 us a Newton iteration. The first 10 cycles of the modulator at typical took 98 s of analysis with OTA1's schematic against 110 to 132 s with the extracted leaf, in runs that shared the machine with others.
+  Fix: OTA1's netlist is the project's own extraction (scripts/extract.tcl), flattened and with parallel fingers merged into one device with m, 17 devices in all. Its first cut left out pre_layout=0, so the model added its own fringe capacitance on top of the extracted wiring and the three margins of lofas_ota1 read 1.5 degrees low; with it the three margins of lofas_ota1 equal those on signoff's extraction to 1e-4 degree. The same 10 cycles took 92 s against 117 s on the old netlist, run side by side. The bootstrapped switch keeps signoff's extraction, because Magic read from its GDS gives no device for the rppd delay resistor.
 
 Kit-tolerance record too slow
   Cause: the tolerance record (design review D7) first ran the modulator at the header's reltol of 1e-4, which was projected at over two hours a run.
