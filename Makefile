@@ -2,7 +2,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/lofas_dwa_cosim.so
 RTL := rtl/lofas_dwa.sv rtl/lofas_dwa_cosim.v
 
-.PHONY: all cosim layout unit sim crossed tolerance test signoff clean
+.PHONY: all cosim layout unit sim crossed tolerance replay sweep plots test signoff clean
 
 all: cosim layout
 
@@ -53,6 +53,9 @@ unit:
 	tclsh tests/all.tcl
 
 sim: cosim layout
+	@echo "simulating the whole modulator at typical for dc_in = +0.5, then -0.5:"
+	@echo "about 10 minutes of one core a run, with the model's dc runs beside it;"
+	@echo "decks and logs under build/signoff/lofas.sim.modulator"
 	signoff sim signoff/lofas.toml modulator --corner typical --at dc_in=0.5,-0.5
 
 # runs outside ci: crossed corners into doc/crossed_corners.rst, and the
@@ -62,6 +65,19 @@ crossed: cosim layout
 
 tolerance: cosim layout
 	tclsh scripts/tolerance.tcl
+
+# the model replayed on transistor runs with a sine input, one corner a core,
+# into doc/replay.rst; about two CPU hours at slow
+replay: cosim layout
+	tclsh scripts/replay.tcl run typical slow fast; tclsh scripts/replay.tcl table
+
+# the datasheet's curves from the model at typical, into doc/sndr_sweep.rst
+# and doc/datasheet; plots needs gnuplot (Debian package gnuplot-nox)
+sweep: cosim layout
+	tclsh scripts/datasheet.tcl sweep
+
+plots:
+	tclsh scripts/datasheet.tcl plots
 
 # every configuration side by side, each verdict printed whole after all end
 CONFIGS := $(notdir $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))

@@ -61,9 +61,18 @@ xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias 
 + v(xint1.crbp)=0.54 v(xint1.crbn)=0.54 v(xint2.c2tp)=0.3 v(xint2.c2tn)=0.3
 + v(xint2.c2bp)=0.5 v(xint2.c2bn)=0.5
 
-* y carries no quantizer: its latches have no operating point, and started
-* from a supply ramp the run would have taken about 26 minutes at slow
+* y carries the quantizer's seven input stages, as built, so that y is read
+* under the load that the latches see when p2 falls. The latches themselves
+* are left out: they have no operating point, and the run from a supply ramp
+* would take about 26 minutes at slow
 xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
+xq1 vdd 0 yp yn t4 t10 vrefp p1 p1b p1d p1db p2 p2b q1p q1n lofas_cmp_front
+xq2 vdd 0 yp yn t5 t9 vrefp p1 p1b p1d p1db p2 p2b q2p q2n lofas_cmp_front
+xq3 vdd 0 yp yn t6 t8 vrefp p1 p1b p1d p1db p2 p2b q3p q3n lofas_cmp_front
+xq4 vdd 0 yp yn vcm vcm vrefp p1 p1b p1d p1db p2 p2b q4p q4n lofas_cmp_front
+xq5 vdd 0 yp yn t8 t6 vrefp p1 p1b p1d p1db p2 p2b q5p q5n lofas_cmp_front
+xq6 vdd 0 yp yn t9 t5 vrefp p1 p1b p1d p1db p2 p2b q6p q6n lofas_cmp_front
+xq7 vdd 0 yp yn t10 t4 vrefp p1 p1b p1d p1db p2 p2b q7p q7n lofas_cmp_front
 
 .option method=gear
 .control

@@ -1,4 +1,4 @@
-* first integrator, largest dac step (code 7 then code 0) from the clocked steady state
+* first integrator, largest dac step (code 7 then code 0)
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
 .include ../cells/lofas_tgate.spice
@@ -15,8 +15,13 @@
 
 .param period = 50n
 .param edge = 200p
+.param idle = 8
+.param cycles = 23
 
-vdd vdd 0 {vdd}
+* the supply ramps from zero and the run starts from the stated charges
+* below (uic), since the clocked core has no operating point; the clocks
+* start after idle periods, when the bias has settled
+vdd vdd 0 pwl(0 0 10n {vdd})
 vrp vrefp_src 0 {vrefp}
 vrn vrefn_src 0 {vrefn}
 rrp vrefp_src vrefp 10
@@ -28,14 +33,15 @@ vinn inn_src 0 0.54
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* 24 cycles of p1 and 23 of p2, then the measured p2 held for 150 ns so that
-* the final value is taken after x1 has stopped moving
-vck1 ck1_src 0 pulse(0 {vdd} 2n {edge} {edge} 22.8n {period} 24)
-vck1d ck1d_src 0 pulse(0 {vdd} 2n {edge} {edge} 23.5n {period} 24)
-vck2 ck2_run 0 pulse(0 {vdd} 27n {edge} {edge} 22.8n {period} 23)
-vck2d ck2d_run 0 pulse(0 {vdd} 27n {edge} {edge} 23.5n {period} 23)
-vck2x ck2_src ck2_run pulse(0 {vdd} {23 * period + 27n} {edge} {edge} 150n {10 * period} 1)
-vck2dx ck2d_src ck2d_run pulse(0 {vdd} {23 * period + 27n} {edge} {edge} 150.7n {10 * period} 1)
+* 23 cycles of p1 and p2, so that the summing nodes' common mode reaches the
+* level that the switch charge sets, then the measured p2 held for 150 ns so
+* that the final value is taken after x1 has stopped moving
+vck1 ck1_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period} {cycles + 1})
+vck1d ck1d_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 23.5n {period} {cycles + 1})
+vck2 ck2_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 22.8n {period} {cycles})
+vck2d ck2d_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 23.5n {period} {cycles})
+vck2x ck2_src ck2_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} 150n {10 * period} 1)
+vck2dx ck2d_src ck2d_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} 150.7n {10 * period} 1)
 rck1 ck1_src ck1 50
 rck1d ck1d_src ck1d 50
 rck2 ck2_src ck2 50
@@ -43,8 +49,8 @@ rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
 * every unit selected in even cycles, none in odd ones, changing in p1;
-* the last code 7 is in cycle 22, so the measured p2 carries code 0
-vsel sel_src 0 pulse(0 {vdd} 7n {edge} {edge} {period - edge} {2 * period} 12)
+* the last code 7 is in the cycle before the measured one, which carries code 0
+vsel sel_src 0 pulse(0 {vdd} {idle * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles + 1) / 2})
 rsel sel_src sel 2k
 xdrv vdd 0 sel sel sel sel sel sel sel p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
@@ -52,23 +58,37 @@ xdrv vdd 0 sel sel sel sel sel sel sel p2 p2b
 
 xbias vdd 0 vrefp vrefn nbias ncas pbias pcas vcmi vcmo lofas_bias
 
-* ladder for vcm, as in the core
-xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
 xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
 + nbias ncas pbias pcas s1p s1n s1p s1n cm1 cm1 o1p o1n lofas_int1
 
+* ladder for vcm, as in the core
+xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
+
 * next stage as the load
 xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
 + s2p s2n s2p s2n cm2 cm2 lofas_int2
+
+* stated start: every plate that floats while the clocks are off begins with
+* no differential charge
+.ic v(x1p)=0.5 v(x1n)=0.5 v(o1p)=0.5 v(o1n)=0.5 v(xint1.cfbp)=0.5 v(xint1.cfbn)=0.5
++ v(s1p)=0.3 v(s1n)=0.3 v(s2p)=0.3 v(s2n)=0.3 v(yp)=0.54 v(yn)=0.54
++ v(xint1.cpsp)=0.3 v(xint1.cpsn)=0.3 v(xint1.cpop)=0.5 v(xint1.cpon)=0.5
++ v(xint1.csbp)=0.54 v(xint1.csbn)=0.54 v(xint1.crtp)=0.3 v(xint1.crtn)=0.3
++ v(xint1.crbp)=0.54 v(xint1.crbn)=0.54 v(xint2.c2tp)=0.3 v(xint2.c2tn)=0.3
++ v(xint2.c2bp)=0.5 v(xint2.c2bn)=0.5
+
+.csparam start = {(idle + cycles) * period - 10n}
+.csparam stop_time = {(idle + cycles) * period + 170n}
+.csparam t_mid = {(idle + cycles) * period + 22n}
 
 .option method=gear
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(ck2) v(s1p) v(xint1.xota.tail) v(vdd)
-tran 0.1n 1320n 1140n 0.2n
+tran 0.1n $&stop_time $&start 0.5n uic
 
 * x1 and the bench's ck2 from just before the measured p2 to the end of the
 * held phase; scripts/int1_step_post.tcl finds the step and its settling
@@ -77,7 +97,7 @@ let ck2 = v(ck2)
 wrdata int1_step_x1.txt x1 ck2
 
 * headroom at the sampling instant, before the measured p2
-let t_mid = 23 * 50n + 22n
+
 meas tran sum_node_v find v(s1p) at=$&t_mid
 meas tran tail_v find v(xint1.xota.tail) at=$&t_mid
 let tail_vds = v(vdd)[0] - tail_v

@@ -78,9 +78,12 @@ cth4 th4 0 5f
 cth5 th5 0 5f
 cth6 th6 0 5f
 
-.option method=gear reltol=5e-3 trtol=20
+.option method=gear reltol=5e-3
 .control
 set num_threads=1
+* the xspice devices force trtol to 1 for the whole circuit; 7 took a
+* 20-cycle run from 222 to 124 s and left the 64-cycle means in place
+set xtrtol=7
 save v(code2) v(code1) v(code0) v(vdd) v(vrefp_src) v(vrefn_src) i(vdd) i(vrp) i(vrn)
 tran 0.2n 4.9u 0 1n uic
 
@@ -105,5 +108,6 @@ meas tran uvrp avg v(vrefp_src) from=1652n to=4852n
 meas tran uvrn avg v(vrefn_src) from=1652n to=4852n
 let power_mw = -1e3 * (uvdd * ivdd + uvrp * ivrp + uvrn * ivrn)
 echo "power_mw = $&power_mw"
+rusage all
 .endc
 .end

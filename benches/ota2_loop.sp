@@ -34,12 +34,13 @@ xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias nca
 + s2p s2n amp_s2p amp_s2n cmfb amp_cmfb lofas_int2
 
 * the seven comparators' inputs on each side of y, lumped: 7 x 6/6 um gates
-* into 7 x 108 fF (294 fF in series with the preamp gate) in p2; the real
-* quantizer's latches gave this deck no operating point within minutes
+* into 7 x 145 fF in p2, the input stage's capacitance at 10 MHz (an ac run
+* of lofas_cmp_front at slow; 294 fF in series with the preamp gate). The
+* real quantizer's latches gave this deck no operating point within minutes
 xqtp yp qp ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
 xqtn yn qn ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
-xqcp qp vcm cap_cmim w=22.4u l=22.4u
-xqcn qn vcm cap_cmim w=22.4u l=22.4u
+xqcp qp vcm cap_cmim w=26u l=26u
+xqcn qn vcm cap_cmim w=26u l=26u
 rqp qp vcm 10meg
 rqn qn vcm 10meg
 

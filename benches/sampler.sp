@@ -6,7 +6,10 @@ lofas sampler: bootstrapped switches into Cs, THD and terminal-pair stress
 .param vcm=0.54 vcmi=0.263
 .csparam vdd_value={vdd}
 
-vdd vdd 0 {vdd}
+* the supply ramps from zero and the run starts without an operating point
+* (uic): the bootstrap capacitors float, so it has none, and the first off
+* phase charges them
+vdd vdd 0 pwl(0 0 10n {vdd})
 
 * differential input
 vsinp sinp 0 sin({vcm} {vpp/4} {fin})
@@ -73,7 +76,7 @@ xshortp outp p2b outn vdd sg13_lv_pmos w=8u l=0.13u
 
 .control
 * four periods to settle, then the 512 sample instants in the gap after p1d falls
-tran 50n 25.7745u 224.5n 1n
+tran 50n 25.7745u 224.5n 1n uic
 
 * every node of both switches, for the terminal-pair maxima in scripts/sampler_post.tcl
 set filetype=ascii

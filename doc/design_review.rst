@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3, and a review of the first transistor-level cut added D1 to D9.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3, a review of the first transistor-level cut added D1 to D9, and a review of the drawn first integrator and of the plan for the model, the logic's bench and flow added E1 to E9.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,48 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - lofas_ota2 was drawn at half of lofas_ota1's first widths and currents but also shortens its mirror (0.3 against 0.6 um) and cascodes (0.5 against 0.8 um).
      - Kept, with the reason in the cell: with lofas_ota1's lengths at half its widths, OTA2's p1 margin in the real second integrator was 54.7 degrees at fast.
      - ota2_dm_pm at every corner
+   * - E1
+     - serious
+     - CI cost. A fresh clone of commit 1249a27 took 272 CPU minutes and 45 minutes of wall time against 200 and 30, before any model, logic or flow bench existed. The modulator deck's trtol of 20 never applied, because ngspice forces trtol to 1 in a deck with XSPICE devices.
+     - The modulator deck sets xtrtol to 7 (8.8 against about 18 CPU minutes a run), judged on the 64-cycle means at every corner and both inputs (doc/notes.rst). int1_step starts from a supply ramp and takes a coarser step limit (2.3 against 7.0 CPU minutes at slow). The model's parameters come from short decks (params::dc, about 1.5 CPU minutes, and model_spectrum, about 3.5 CPU minutes a run), and the model fault is aimed at a row of one run.
+     - the CPU line that make signoff prints, and the run-time table of the README
+   * - E2
+     - moderate
+     - A 512-cycle transistor sine record cannot resolve a 2 dB difference in SNDR from the model, because its SNDR moves by several dB with the tone's start phase alone.
+     - The model is compared by replay: its update equations, with its own parameters at the corner, predict each cycle's x1 and y from the transistor record's state, input and code, and the one-step errors are tabulated in LSB of y's thresholds beside coefficients fitted on the record.
+     - make replay, doc/replay.rst
+   * - E3
+     - moderate
+     - A noise power from a .noise sweep of a flat 4kTR density depends on the sweep's stop frequency, so the model's SNDR could be off by 10 dB either way.
+     - The model injects each phase's sampled variance, the full-band integral of that network's output noise on its capacitor, referred to the input and summed over both phases. The integration code is tested against kT/C, on a typed density and on a real ngspice RC.
+     - tests/noise.test; model_spectrum prints noise_uv_rms beside ktc_uv_rms and says that it is an estimate from .noise
+   * - E4
+     - moderate
+     - A slip in a parameter that the model takes moves the model and the transistors alike, so model_agreement cannot catch it, and a small one is lost in the loop's own spread of SNDR.
+     - The planted model fault draws Cr at four times its area, which takes r from 0.0129 to about 0.05 and costs the model about 10 dB (55.8 dB at typical). It is aimed at model_sndr_nominal, a row of one run at typical without a mismatch draw.
+     - the fault tests/faults/int1_cr_doubled.patch on model_sndr_nominal
+   * - E5
+     - note
+     - A reset test that starts with every input unknown fails on correct RTL, because code and sel follow th combinationally.
+     - The Icarus test lets the registers start unknown, drives th and ck1 known while rst_n is asserted, and counts every output bit that is unknown after reset over 200 cycles.
+     - logic_reset
+   * - E6
+     - serious
+     - The largest in-band bin at -40 dBFS is quantization noise near the band edge for unit mismatch from 0.1 to 2%, so comparing plain and pseudo DWA by that bin compares noise.
+     - A spur is a bin that stands clear of its local noise floor on a record of 2^18 cycles. spur_gain_db is printed at the draw's mismatch as it comes, and beside it, gating nothing, the same comparison at a unit mismatch scaled until plain DWA's tones stand clear, with the scale printed. At the draw's mismatch no tone stands clear in either record, so the stretch aim of 10 dB is missed there, as the datasheet says.
+     - dwa_tones (stretch), spur_gain_scaled_db and spur_scale in model_spectrum
+   * - E7
+     - note
+     - int1_step and sampler reached their operating point only through ngspice's transient fallback.
+     - Both decks now ramp the supply from zero and start without an operating point (uic), int1_step from stated charges on every floating plate.
+     - the sign-off run, whose report has no such note
+   * - E8
+     - note
+     - The tolerance record of D7 compared reltol alone, because trtol was forced to 1 in both runs.
+     - The bench deck now runs at reltol 5e-3 with xtrtol 7, and make tolerance compares it with a run at reltol 1e-3 and the forced trtol of 1.
+     - make tolerance and its record in doc/notes.rst
+   * - E9
+     - serious
+     - y was still settling when the latches decided: at slow up to 32 mV short (0.37 of a threshold step) in transistor runs with a sine, and the coefficients bench, which carried no quantizer on y, saw y settled.
+     - OTA2 carries twice its current (14 bias units) with lofas_cmfb2 scaled to match, and the loop benches' lumped quantizer load is corrected to the input stage's 145 fF a comparator. The y_settle bench steps y by the largest in-range step (0.57 FS in the ideal loop) with the quantizer as built as its load and measures y where p2 would fall against its settled value: 0.23 of a threshold step at slow, 0.03 at typical and under 0.01 at fast. The coefficients bench carries the quantizer's seven input stages on y. What remains is carried by the model's incomplete-settling term for OTA2.
+     - y_settling (the project's own row, at most 0.25 of a threshold step at every corner), the coefficient rows, make replay

@@ -4,6 +4,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts meancode.tcl]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts params.tcl]
+source [file join $root scripts model.tcl]
 
 set first_cycle 33
 set last_cycle 96
@@ -26,15 +28,20 @@ if {![file exists $cosim]} {
 
 set deck [spice::compose [file join $root benches modulator.sp] $root \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parents [list dc_in $dc_in]]
-# the tolerance record (make tolerance) runs at ngspice's default reltol and
-# trtol in place of the deck's loose ones
-set loose ".option method=gear reltol=5e-3 trtol=20"
+# the tolerance record (make tolerance) runs at ngspice's default reltol, with
+# trtol left at the 1 that the xspice devices force, in place of the deck's
+# loose reltol and xtrtol
+set loose ".option method=gear reltol=5e-3"
 if {[info exists env(LOFAS_KIT_TOLERANCES)]} {
     if {[string first $loose $deck] < 0} {
         puts stderr "modulator: the deck has no line '$loose' to drop"
         exit 2
     }
-    set deck [string map [list $loose ".option method=gear reltol=1e-3 trtol=7"] $deck]
+    if {[string first "set xtrtol=7" $deck] < 0} {
+        puts stderr "modulator: the deck has no line 'set xtrtol=7' to drop"
+        exit 2
+    }
+    set deck [string map [list $loose ".option method=gear reltol=1e-3" "set xtrtol=7" ""] $deck]
 }
 set log [spice::run $run_dir $deck modulator]
 
@@ -43,3 +50,15 @@ set mean [meancode::mean $codes $first_cycle $last_cycle]
 puts "mean_out = [format %.5f $mean]"
 puts "mean_error = [format %.5f [expr {abs($mean - $dc_in)}]]"
 puts "power_mw = [spice::figure $log power_mw]"
+
+# the model at the same corner and draw, from the parameters that move a
+# dc mean (capacitor ratios and units, comparator trip points)
+if {[catch {
+    set measured [params::dc]
+    set model_mean [model::dc_mean $run_dir $measured $dc_in]
+} message]} {
+    puts stderr "modulator: the model's run failed: $message"
+    exit 1
+}
+puts "model_mean_out = [format %.5f $model_mean]"
+puts "model_error_lsb = [format %.4f [model::error_lsb $model_mean $mean]]"

@@ -1,0 +1,83 @@
+* model parameters: the bootstrapped sampler's third harmonic, 32 coherent samples of one period
+.include ../cells/lofas_boot.spice
+
+.param vpp=0.85
+.param fin=625k
+.param vcm=0.54 vcmi=0.263
+
+* the supply ramps from zero and the run starts with uic, so that the
+* bootstrap capacitors are charged by the clock, not by an operating point
+vdd vdd 0 pwl(0 0 10n {vdd})
+
+* differential input
+vsinp sinp 0 sin({vcm} {vpp/4} {fin})
+vsinn sinn 0 sin({vcm} {-vpp/4} {fin})
+rsinp sinp inp 50
+rsinn sinn inn 50
+
+* clocks
+vp1 p1src 0 pulse(0 {vdd} 0 200p 200p 22.8n 50n)
+vp1b p1bsrc 0 pulse({vdd} 0 0 200p 200p 22.8n 50n)
+vp1d p1dsrc 0 pulse(0 {vdd} 0 200p 200p 23.5n 50n)
+vp1db p1dbsrc 0 pulse({vdd} 0 0 200p 200p 23.5n 50n)
+vp2 p2src 0 pulse(0 {vdd} 25n 200p 200p 22.8n 50n)
+vp2b p2bsrc 0 pulse({vdd} 0 25n 200p 200p 22.8n 50n)
+rp1 p1src p1 50
+rp1b p1bsrc p1b 50
+rp1d p1dsrc p1d 50
+rp1db p1dbsrc p1db 50
+rp2 p2src p2 50
+rp2b p2bsrc p2b 50
+cp1 p1 0 30f
+cp1b p1b 0 30f
+cp1d p1d 0 30f
+cp1db p1db 0 30f
+cp2 p2 0 30f
+cp2b p2b 0 30f
+
+* switches under test
+xp vdd 0 inp outp p1d p1db lofas_boot
+xn vdd 0 inn outn p1d p1db lofas_boot
+
+* sampling capacitors with their trim
+xcsp1 topp outp cap_cmim w=10u l=10u
+xcsp2 topp outp cap_cmim w=10u l=10u
+xcsp3 topp outp cap_cmim w=10u l=10u
+xcsp4 topp outp cap_cmim w=10u l=10u
+xcsp5 topp outp cap_cmim w=10u l=10u
+xcsp6 topp outp cap_cmim w=10u l=10u
+xcsp7 topp outp cap_cmim w=10u l=10u
+xctrimp topp outp cap_cmim w=3u l=3u
+xcsn1 topn outn cap_cmim w=10u l=10u
+xcsn2 topn outn cap_cmim w=10u l=10u
+xcsn3 topn outn cap_cmim w=10u l=10u
+xcsn4 topn outn cap_cmim w=10u l=10u
+xcsn5 topn outn cap_cmim w=10u l=10u
+xcsn6 topn outn cap_cmim w=10u l=10u
+xcsn7 topn outn cap_cmim w=10u l=10u
+xctrimn topn outn cap_cmim w=3u l=3u
+
+* top plates to vcmi, opened on p1 ahead of p1d
+vcmi cmisrc 0 {vcmi}
+rcmi cmisrc cmi 50
+xtopp topp p1 cmi 0 sg13_lv_nmos w=10u l=0.13u
+xtopn topn p1 cmi 0 sg13_lv_nmos w=10u l=0.13u
+
+* bottom plates shorted in p2
+xshortn outp p2 outn 0 sg13_lv_nmos w=4u l=0.13u
+xshortp outp p2b outn vdd sg13_lv_pmos w=8u l=0.13u
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(topp) v(topn)
+
+* five periods to settle, then the 32 sample instants in the gap after p1d falls
+tran 50n 1824.5n 274.5n 1n uic
+
+* charge on cs, p side minus n side
+let sample = (v(outp) - v(topp)) - (v(outn) - v(topn))
+linearize sample
+wrdata param_sampler.txt sample
+.endc
+
+.end
