@@ -33,7 +33,7 @@ vinn inn_src 0 0.54
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* 23 cycles of p1 and p2, so that the summing nodes' common mode reaches the
+* 23 cycles of p1 and p2, so that the summing nodes' common mode nears the
 * level that the switch charge sets, then the measured p2 held for 150 ns so
 * that the final value is taken after x1 has stopped moving
 vck1 ck1_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period} {cycles + 1})

@@ -35,8 +35,9 @@ rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
 * codes 3 3 5 4 1 from x1 = y = 0 at zero input. In the ideal loop the last
-* moves y by 0.57 of full scale, from -0.17 to +0.40, the largest step that
-* keeps x1 and y in range. Units change in p1
+* moves y by 0.57 of full scale, from -0.17 to +0.40, the largest step of any
+* five codes from zero that keep x1 within 0.21 and y within 0.57. Units
+* change in p1
 vsel0 sel0_src 0 pwl(0 0 {idle * period + 7n} 0 {idle * period + 7.2n} {vdd})
 vsel1 sel1_src 0 pwl(0 0 {idle * period + 7n} 0 {idle * period + 7.2n} {vdd}
 + {(idle + 4) * period + 7n} {vdd} {(idle + 4) * period + 7.2n} 0)

@@ -155,5 +155,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - E9
      - serious
      - y was still settling when the latches decided: at slow up to 32 mV short (0.37 of a threshold step) in transistor runs with a sine, and the coefficients bench, which carried no quantizer on y, saw y settled.
-     - OTA2 carries twice its current (14 bias units) with lofas_cmfb2 scaled to match, and the loop benches' lumped quantizer load is corrected to the input stage's 145 fF a comparator. The y_settle bench steps y by the largest in-range step (0.57 FS in the ideal loop) with the quantizer as built as its load and measures y where p2 would fall against its settled value: 0.23 of a threshold step at slow, 0.03 at typical and under 0.01 at fast. The coefficients bench carries the quantizer's seven input stages on y. What remains is carried by the model's incomplete-settling term for OTA2.
-     - y_settling (the project's own row, at most 0.25 of a threshold step at every corner), the coefficient rows, make replay
+     - OTA2 carries three times its current (21 bias units, as OTA1) with lofas_cmfb2's capacitors scaled to match, and the loop benches' lumped quantizer load is corrected to the input stage's 145 fF a comparator. The y_settle bench steps y by the largest in-range step (0.57 FS in the ideal loop) with the quantizer as built as its load and measures y where p2 would fall against its settled value: 0.16 of a threshold step at slow, 0.009 at typical and under 0.001 at fast in the sign-off run of commit dde28e5. The coefficients bench carries the quantizer's seven input stages on y. What remains is carried by the model's incomplete-settling term for OTA2.
+     - y_settling (the project's own row, at most 0.2 of a threshold step at every corner), the coefficient rows, make replay

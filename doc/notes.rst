@@ -199,7 +199,7 @@ OTA2 with OTA1's lengths
 
 Coefficients bench without an operating point
   Cause: with the quantizer on y, the run found no operating point (its latches), and started from a supply ramp it would have run for about 26 minutes at slow.
-  Fix: the coefficients bench loads y with nothing, and the second integrator's settling into the quantizer's input capacitors is not in its figures.
+  Fix: the coefficients bench loaded y with nothing, so the second integrator's settling into the quantizer's input capacitors was not in its figures. Superseded: it now carries the quantizer's seven input stages (below).
 
 Coefficients fit that could not see r
   Cause: the first coefficients bench fitted one period of a sine driven with the ideal loop's codes. There y follows g v, so the r y term could not be told from a1 v, and the first equation had no term for the first integrator's leak (about -0.02 a cycle at typical and -0.03 at fast), which biased a1 and b1 at their ends. r read 29 to 142% off its design value.
@@ -243,6 +243,48 @@ Kit-tolerance record (design review D7)
 Loop benches under the drawn leaves' own configurations
   Cause: a configuration of kind analog lists only its own leaf, so the other cells that ota1_loop and int1_step use were missing ("unknown subckt lofas_ladder", then lofas_bias and lofas_clk).
   Fix: the decks include every leaf they use; signoff drops those copies where the cell is listed.
+
+
+The model, the logic and the second integrator's settling
+----------------------------------------------------------
+
+y still settling when the latches decide
+  Cause: the seven comparators' input stages load y with about 1 pF a side in p2 (294 fF in series with the preamp gate, 145 fF a comparator in an ac run of lofas_cmp_front at slow), and OTA2 had half of OTA1's current. The y_settle bench, which steps y by the largest in-range step with the quantizer as built as its load, read y 49 mV (0.53 of a threshold step) short of its settled value where p2 falls at slow (design review E9). Without the quantizer on y the same run settled to 0.9 mV, and with the quantizer's inputs held apart from y to 0.4 mV.
+  Tried: OTA2 at 2 times its current with lofas_cmfb2 scaled read 19.9 mV, at 2.6 times 11.8 mV and at 3 times 11.2 mV (both with lofas_cmfb2 unchanged, whose sense plates then left y's common mode 90 mV below vcm); with OTA2 at 2 times, 10/20 um input gates in the comparators read 21.3 mV, the Miller dummies removed 22.1 mV, 1 pF on the preamp tail 19.3 mV, and the integrators' vcm taken from a second ladder 20.8 mV, so none of these is the cause. With only the three middle comparators on y it read 5.4 mV and with only the outer four 8.3 mV. The error falls more slowly than OTA2's current rises, and its cause beyond the load itself was not found.
+  Fix: OTA2 carries 21 bias units (270 uA, as OTA1) with 1.2 times lofas_cmfb1's capacitors in lofas_cmfb2: 13.8 mV (0.16 of a step) at slow in the run of y_settle on the copy that was kept, under the project's own row of 0.2 at every corner. Power at typical rises by about 0.6 mW. The model carries what remains through OTA2's settling term, and the replay shows whether it does.
+
+Coefficients under the quantizer's load
+  Cause: with the seven input stages on y (lofas_cmp_front, split out of lofas_cmp so that the bench needs no latch operating point) and OTA2 at 2 times its current, coefficients at slow read k 7.5% and c2 4.0% low, as y's late settling predicts.
+  Fix: OTA2 at 3 times its current, as above: k 4.6%, c2 2.3% and r 1.7% from their design values at slow (limit 5).
+
+Loop benches' lumped quantizer load
+  Cause: ota2_loop and the model's OTA deck stood in for the comparators' inputs with 7 x 108 fF, taking the preamp gate as 170 fF. An ac run of lofas_cmp_front at slow reads 145 fF a comparator at 10 MHz.
+  Fix: 7 x 145 fF (a 26 um square capacitor a side) in both decks. OTA2's margins with it and 21 units: 77.2, 73.6 degrees (dm, slow and fast) and 80.8, 78.7 (cm).
+
+int1_step started from a supply ramp
+  Cause: the deck reached its operating point only through ngspice's transient fallback (design review E7), and a solved operating point with stated charges (.ic) failed as well.
+  Tried: seven cycles from stated charges read 51.6 ns at slow, because y left its range (-1.1 of full scale) and the kicked vcm and vcmo crept back through the held phase; one cycle read 37.9 ns with the summing nodes at 0.12 V, because their common mode, which the switch charge sets over many cycles, had not settled.
+  Fix: the supply ramps from zero, the plates start from stated charges (uic), eight idle periods let the bias settle, and 23 cycles run as before with a step limit of 0.5 ns. On the cells with OTA2 at 2 times its current the new deck read 8.71, 17.10 and 6.85 ns at typical, slow and fast against 8.92, 19.26 and 4.75 ns from the old deck (steps of 291, 285 and 291 mV against 291, 281 and 257 mV), and 17.27 ns at slow with the old step limit of 0.2 ns. The old deck's state after its transient start differed from the new one's, so the figures differ by up to 2 ns; both are inside the limit of 20 ns. The new deck takes 2.3 CPU minutes at slow against 7.0.
+
+Sampler started from a supply ramp
+  Cause: the floating bootstrap capacitors gave the deck no operating point, so it went through the transient fallback (E7).
+  Fix: the supply ramps from zero with uic, and the first off phase charges the capacitors. thd_db at 0.85 Vpp read -85.68, -85.74 and -104.22 dB at typical, slow and fast against -85.7, -85.7 and -104.2 in the sign-off run of commit 8520605.
+  Tried for run time and not kept: reltol 1e-3 (206 against 330 CPU seconds at typical, but THD moved by 0.4 dB and pair_ratio from 1.0045 to 1.0054); a step limit of 5 ns or none (about 7% less, the time steps being set by the clock edges); the complementary phases made by controlled sources from the true ones (14% less, not worth a new comparison at every corner).
+
+Modulator deck's trtol forced to 1
+  Cause: with XSPICE devices in a deck ngspice forces trtol to 1, so the deck's trtol of 20 never applied and each run took about 18 CPU minutes (design review E1, E8).
+  Fix: ``set xtrtol=7`` before the analysis. On commit 1249a27's cells, each corner's two runs took 17.3 to 17.8 CPU minutes. The 64-cycle means at +0.5 and -0.5 were 0.49554 and -0.50000 at typical, 0.50000 and -0.49554 at slow, 0.50000 and -0.49554 at fast, against 0.49554, -0.49554, 0.50000, -0.49554, 0.50000 and -0.50000 in the sign-off run of commit 8520605: every mean within one code step (0.0045 of full scale) of the tight run.
+
+Planted model fault that the model did not see
+  Cause: the first fault drew OTA2's tail at 8.4 um instead of 84 um. OTA2's p2 crossover fell to 8.5 MHz, but the model's SNDR at typical stayed at 65.8 dB, because its settling term leaves the integrator's state whole and moves only what the quantizer and Cr see. A bootstrap capacitor drawn at 8 um instead of 18 um moved the sampler's third harmonic to -90.4 dB and the SNDR not at all.
+  Fix: the fault draws Cr at four times its area (r about 0.05): 55.8 dB at typical, caught by model_sndr_nominal.
+
+Model parameter decks
+  Cause and fix, each met while the decks were built: OTA2's gain read 58 instead of 280 under one mismatch draw, because the static ac deck had no dc feedback and the offset pushed the output off its operating point (a 10 Mohm dc path from each amplifier's output to its summing node, crossovers unchanged); the noise deck reached its operating point only through the transient fallback once its probes were added (the same dc paths, made noiseless); cap_cmim's series resistance sets a flat noise floor above about 100 GHz (the sweep stops there, and each end may hold at most 5% of the variance); the first spur comparison read +5 to +7 dB on noise alone, because it took plain DWA's largest noise peak against pseudo DWA's value at the same bin (with no tone clear of its floor, each record's own largest lobe is compared); spice::compose replaces a whole .param line when its first name matches, which dropped a second name (one parameter a line).
+
+Loop dead zone at small inputs
+  Cause: with the resonator the loop filter has no pole at dc, and the model's output below about -65 dBFS settles into a fixed alternation of codes 3 and 4 that carries none of the input (doc/sndr_sweep.rst: the tone reads 50 dB low at -70 dBFS and is gone at -75 dBFS). The ideal loop equations alone, without noise, do the same, and the model's sampled noise (about 290 uV rms) does not break the cycle out; ten times that noise does.
+  Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made.
 
 Layout
 ------

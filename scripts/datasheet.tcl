@@ -33,7 +33,7 @@ namespace eval datasheet {
 }
 
 proc datasheet::is_number {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+    return [records::is_number $value]
 }
 
 proc datasheet::slurp {path} {
@@ -116,16 +116,7 @@ proc datasheet::read_params {path} {
 
 # "name = value" lines of a bench's log; other lines are left alone
 proc datasheet::figures {text} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            if {![is_number $value]} {
-                error "figure $name is not a number: $value"
-            }
-            dict set result $name $value
-        }
-    }
-    return $result
+    return [records::figures $text]
 }
 
 proc datasheet::figure {figures name} {

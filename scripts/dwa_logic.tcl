@@ -154,7 +154,7 @@ proc dwa_logic::main {root dir} {
     }
 
     run $dir iverilog.log iverilog -g2012 -s lofas_dwa_reset -o [file join $dir lofas_dwa_reset.vvp] \
-        $rtl [file join $tb lofas_dwa_reset.sv]
+        $rtl [file join $tb lofas_dwa_bench.sv] [file join $tb lofas_dwa_reset.sv]
     set text [run $dir reset.log vvp -n [file join $dir lofas_dwa_reset.vvp] \
         +cycles=$reset_cycles +seed=$reset_seed]
     set figures [reset_figures $text $reset_cycles]

@@ -36,3 +36,22 @@ proc records::numbers {path {width ""}} {
     }
     return $rows
 }
+
+# a number as the benches print it; inf and nan are not numbers here
+proc records::is_number {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+}
+
+# "name = value" lines of a bench's log as a dict; other lines are left alone
+proc records::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![is_number $value]} {
+                error "figure $name is not a number: $value"
+            }
+            dict set result $name $value
+        }
+    }
+    return $result
+}

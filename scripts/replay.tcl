@@ -6,6 +6,7 @@ package require math::linearalgebra
 package require math::fourier
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here records.tcl]
 source [file join $here spice.tcl]
 source [file join $here jobs.tcl]
 source [file join $here coefficients.tcl]
@@ -41,7 +42,7 @@ proc replay::tone {} {
 }
 
 proc replay::is_number {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+    return [records::is_number $value]
 }
 
 # a whole count from a deck parameter or an at value, which signoff writes as 40.0
@@ -470,16 +471,7 @@ proc replay::output {corner} {
 
 # "name = number" lines as a dict
 proc replay::figures {text} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            if {![is_number $value]} {
-                error "figure $name is not a number: $value"
-            }
-            dict set result $name $value
-        }
-    }
-    return $result
+    return [records::figures $text]
 }
 
 # the first line that signoff printed for a corner's run

@@ -40,4 +40,18 @@ test missing {a missing file fails} {
 } {1 1}
 
 file delete -force $scratch
+
+
+test figures-known {name = value lines read, other lines left alone} {
+    records::figures "note: a line\nsndr_db = 65.5\n  sfdr_db = -84\nmean = 1e-3 extra"
+} {sndr_db 65.5 sfdr_db -84}
+
+test figures-garbled {a figure that is not a number fails} {
+    list [catch {records::figures "sndr_db = 6x5"} message] $message
+} {1 {figure sndr_db is not a number: 6x5}}
+
+test figures-nan {nan and inf are not numbers} {
+    list [catch {records::figures "sndr_db = nan"}] [catch {records::figures "sfdr_db = -Inf"}]
+} {1 1}
+
 cleanupTests

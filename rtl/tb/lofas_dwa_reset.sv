@@ -15,20 +15,14 @@ module lofas_dwa_reset;
     int checked_outputs;
     int printed;
 
-    lofas_dwa #(.PSEUDO(1'b1)) pseudo (
+    lofas_dwa_bench both (
         .ck1(ck1),
         .rst_n(rst_n),
         .th(th),
-        .code(pseudo_code),
-        .sel(pseudo_sel)
-    );
-
-    lofas_dwa #(.PSEUDO(1'b0)) plain (
-        .ck1(ck1),
-        .rst_n(rst_n),
-        .th(th),
-        .code(plain_code),
-        .sel(plain_sel)
+        .pseudo_code(pseudo_code),
+        .pseudo_sel(pseudo_sel),
+        .plain_code(plain_code),
+        .plain_sel(plain_sel)
     );
 
     function automatic int unknown_bits(logic [9:0] outputs);

@@ -2,7 +2,7 @@
 
 Lofas is a second-order switched-capacitor delta-sigma modulator on IHP SG13G2 for the phase-current and vibration channels of a motor-drive chip. It samples at 20 MS/s with an oversampling ratio of 16 (625 kHz band), quantizes with seven comparators (3 bits, 8 levels) and feeds back through a 7-unit capacitor DAC whose units are chosen by pseudo data-weighted averaging. It runs from 1.08 to 1.32 V over -40 to 105 C, with bench references of 0.24 and 0.84 V, so full scale is 1.2 Vpp differential.
 
-Every analog block is transistors, the logic runs in the loop, and the first integrator's four leaves (lofas_ota1, lofas_cmfb1, lofas_boot, lofas_dac) are drawn and simulated from their extracted netlists in every row. The real-number model, the logic's own bench and its flow are not built yet. What is still missing or unmet is listed in `signoff/pending`, which CI prints.
+Every analog block is transistors, the logic runs in the loop, and the first integrator's four leaves (lofas_ota1, lofas_cmfb1, lofas_boot, lofas_dac) are drawn and simulated from their extracted netlists in every row. A real-number SystemVerilog model (rtl/model) takes its parameters from short decks at each corner and mismatch draw and carries the spectra, the logic has its own self-checking bench and reset test, and it goes through the stock OpenROAD flow. doc/datasheet.rst is the IP's reference manual. What is still unmet is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -58,53 +58,62 @@ The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 8520605, beside ../shared, with nothing else running on the machine. Each figure is marked by the netlist it was simulated on: "extracted" where the row's deck contains a drawn leaf (all rows but the quantizer's), "schematic" otherwise. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit dde28e5, beside ../shared, which exited 0. The three replay runs of `make replay` shared the machine with it throughout. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
 
-| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+| Row | Limit | Typical | Slow | Fast | From | Status |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0.0045 | 0 / 0.0045 | 0 / 0 | extracted | met |
-| power (mW) | at most 2.5, typical only | 1.790 | 0.977 | 3.245 | extracted | met |
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0 | 0 / 0 | extracted | met |
+| power (mW) | at most 2.5, typical only | 2.391 | | | extracted | met |
 | ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.6 | 64.3 | 63.0 | extracted | met |
-| ota1_cm_pm (deg) | at least 45 | 83.0 | 84.9 | 85.1 | extracted | met |
-| ota2_dm_pm (deg) | at least 55 | 79.7 | 83.8 | 76.3 | extracted | met |
-| ota2_cm_pm (deg) | at least 45 | 81.5 | 81.2 | 82.7 | extracted | met |
-| int1_settling (ns), settled value | at most 20 | 10.1 | 18.9 | 6.5 | extracted | met |
-| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 188 / 0 | 314 / 736 | 126 / 0 | extracted | met |
+| ota1_cm_pm (deg) | at least 45 | 81.7 | 85.3 | 83.3 | extracted | met |
+| ota2_dm_pm (deg) | at least 55 | 77.6 | 77.2 | 73.6 | extracted | met |
+| ota2_cm_pm (deg) | at least 45 | 76.8 | 80.8 | 78.7 | extracted | met |
+| int1_settling (ns), settled value | at most 20 | 8.2 | 16.8 | 6.9 | extracted | met |
+| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 278 / 0 | 461 / 757 | 188 / 0 | extracted | met |
 | sampler_thd (dB), 0.85 Vpp | at most -76 | -85.7 | -85.7 | -104.2 | extracted | met |
 | sampler_stress, 1.2 Vpp | at most 1.0 | 1.0059 | 1.0057 | 1.0083 | extracted | out of reach, pending |
 | quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | schematic | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | schematic | met |
-| coefficient_a1 (%), worse end | at most 5 | 0.55 | 0.21 | 0.25 | extracted | met |
-| coefficient_a1_ends (%) | at most 1 | 0.26 | 0.27 | 0.35 | extracted | met |
-| coefficient_b1 (%) | at most 5 | 0.16 | 0.31 | 0.32 | extracted | met |
-| coefficient_b1_ends (%) | at most 1 | 0.11 | 0.18 | 0.35 | extracted | met |
-| coefficient_r (%) | at most 5 | 1.60 | 0.68 | 0.23 | extracted | met |
-| coefficient_r_ends (%), with the bench's uncertainty | at most 1 | 0.54 (0.08) | 0.32 (0.85) | 0.25 (0.21) | extracted | met |
-| coefficient_c2 (%) | at most 5 | 1.79 | 0.76 | 3.17 | extracted | met |
-| coefficient_c2_ends (%) | at most 1 | 0.13 | 0.16 | 0.80 | extracted | met |
-| coefficient_k (%) | at most 5 | 1.56 | 1.36 | 2.78 | extracted | met |
-| coefficient_k_ends (%) | at most 1 | 0.01 | 0.14 | 0.01 | extracted | met |
+| y_settling (own row), threshold steps | at most 0.2 | 0.009 | 0.161 | 0.0007 | extracted | met |
+| coefficient_a1 / _ends (%) | at most 5 / 1 | 0.52 / 0.28 | 0.17 / 0.19 | 0.27 / 0.38 | extracted | met |
+| coefficient_b1 / _ends (%) | at most 5 / 1 | 0.18 / 0.10 | 0.17 / 0.07 | 0.34 / 0.36 | extracted | met |
+| coefficient_r / _ends (%) | at most 5 / 1 | 1.76 / 0.54 | 1.56 / 0.51 | 2.28 / 0.43 | extracted | met |
+| coefficient_c2 / _ends (%) | at most 5 / 1 | 1.62 / 0.36 | 2.19 / 0.23 | 2.90 / 0.84 | extracted | met |
+| coefficient_k / _ends (%) | at most 5 / 1 | 2.19 / 0.05 | 4.58 / 0.07 | 3.39 / 0.02 | extracted | met |
+| model_sndr (dB), two mismatch draws | at least 62 | 65.85, 65.75 | 66.12, 65.99 | 65.10, 65.17 | model | met |
+| model_sndr_nominal (own row, dB) | at least 62 | 65.82 | | | model | met |
+| model_sfdr (dB) | at least 72 | 84.74, 84.85 | 85.00, 84.14 | 84.72, 85.98 | model | met |
+| dwa_tones (dB), stretch | at least 10 | 0.16, 0.85 | -1.77, 0.28 | -0.17, -0.05 | model | missed, gates nothing |
+| model_agreement (LSB), dc_in = +0.5 / -0.5 | at most 0.5 | 0 / 0 | 0.016 / 0 | 0 / 0 | model and extracted | met |
+| logic_bench, logic_cycles, logic_reset | 0, at least 10000, 0 | 0, 40000, 0 | | | RTL | met |
+| flow_setup, flow_hold (ns), slow and fast Liberty | at least 0 | 1.869, 0.203 | | | routed | met |
+| flow_latch_to_dac (ns) | at most 5 | 3.131 | | | routed | met |
+| flow_route, flow_antenna | 0 | 0, 0 | | | routed | met |
 
-The modulator bench's mean error carries the uncertainty of its loose tolerances: with ngspice's default tolerances the mean at +0.5 and typical is 0.50000 instead of 0.49554 (design review D7, doc/notes.rst).
+All four planted faults were caught in the same run: the comparator's swapped reference by quantizer_cm, the open via in lofas_cmfb1's layout by LVS, the dropped end-around carry in rtl/lofas_dwa.sv by logic_bench, and Cr drawn at four times its area by model_sndr_nominal. No run of the sign-off noted an operating point reached through ngspice's transient fallback.
 
 The drawn leaves' own configurations, each on its extracted leaf with the other cells as schematics, gave in the same sign-off run:
 
 | Configuration | Row | Typical | Slow | Fast | Verdict |
 |---|---|---|---|---|---|
 | lofas_ota1 | dm_pm (deg) | 66.8 | 63.8 | 62.2 | SIGNOFF PASS |
-| lofas_cmfb1 | cm_pm (deg) | 83.0 | 84.5 | 85.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| lofas_cmfb1 | cm_pm (deg) | 81.6 | 84.9 | 83.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | lofas_boot | thd (dB) | -85.7 | -85.7 | -104.2 | SIGNOFF PASS |
-| lofas_dac | settling (ns) | 10.2 | 18.4 | 7.3 | SIGNOFF PASS |
+| lofas_dac | settling (ns) | 8.4 | 16.5 | 13.1 | SIGNOFF PASS |
+
+lofas_dac's settling at fast reads 13.1 ns against 7.3 ns before int1_step started from a supply ramp, while the same deck in lofas reads 6.9 ns; the cause was not examined.
+
+The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 283 to 285 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. Below about -65 dBFS the loop settles into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
 
 The sampler bench also prints the largest gate-bulk and drain-bulk voltages over the supply, which the stress row does not count: 1.54, 1.65 and 1.46 (gate-bulk, 1.2 Vpp, typical, slow, fast), with the cascode's drain junction at the same value. Under inversion the channel screens the gate oxide from the bulk.
 
-The coefficients bench first runs six warm-up cycles and reads x1 and y, then plans the main record from that state and runs it again from the same start. y is moved to +0.5, 0 and -0.5 of full scale and held there for six cycles each, under the same codes and, but for r y, the same inputs, so that comparing each cycle of the outer holds with the same cycle of the zero hold leaves r y alone. Ten cycles of seeded random codes follow. a1, b1, c2 and k are fitted over the record with a leak and an offset term in each equation, and each coefficient is split at the sign of its own signal. r_ends_uncertainty_pct is a jackknife over the compared cycles. Cr samples y through 2/4 um gates: at 0.5/1 um they left r 1.35% apart between y's ends at slow (doc/notes.rst).
+The coefficients bench first runs six warm-up cycles and reads x1 and y, then plans the main record from that state and runs it again from the same start. y is moved to +0.5, 0 and -0.5 of full scale and held there for six cycles each, under the same codes and, but for r y, the same inputs, so that comparing each cycle of the outer holds with the same cycle of the zero hold leaves r y alone. Ten cycles of seeded random codes follow. y carries the quantizer's seven input stages (lofas_cmp_front), so it is read under the load that the latches see. a1, b1, c2 and k are fitted over the record with a leak and an offset term in each equation, and each coefficient is split at the sign of its own signal. r_ends_uncertainty_pct is a jackknife over the compared cycles. Cr samples y through 2/4 um gates: at 0.5/1 um they left r 1.35% apart between y's ends at slow (doc/notes.rst).
 
-The first integrator's settling at slow took six recorded attempts (doc/attempts, int1_settling_1 to _6). The slow tail came from a single common-mode tie on Cs's bottom plates, and the main settling then needed half as much current again in OTA1.
+The first integrator's settling at slow took six recorded attempts (doc/attempts, int1_settling_1 to _6). The slow tail came from a single common-mode tie on Cs's bottom plates, and the main settling then needed half as much current again in OTA1. int1_step now starts from a supply ramp with stated charges on the floating plates, and the second integrator's y_settle bench steps y by the largest in-range step with the quantizer as built as its load (doc/notes.rst).
 
 ### Crossed corners
 
-Each block's shortest bench ran once, outside CI, at the nine crossed corners of corners/crossed.toml (`make crossed`), and doc/crossed_corners.rst holds the 99 rows. The int1_step, ota1_loop and ota2_loop runs were made on commit f06a299, after the changes to the first integrator and OTA1's own extraction. The bias runs were made on commit 6c0a5a4, whose bias cell and bench are unchanged since, the quantizer runs on the same bench, and the sampler runs earlier on the same cell and bench, unchanged since commit 4ece17d. sampler_stress misses at every crossed corner, as at the locked ones (1.0040 to 1.0151), and is listed in signoff/pending. Everything else holds: int1_settling reads 7.4 to 13.0 ns, and ota1_dm_pm 58.1 degrees at ss, 1.08 V and -40 C with the fast passives (51.6 before the p1-only load) and 63.1 to 68.7 at the other eight.
+Each block's shortest bench ran once, outside CI, at the nine crossed corners of corners/crossed.toml (`make crossed`), and doc/crossed_corners.rst holds the 99 rows. The int1_step, ota1_loop and ota2_loop runs were made on commit f06a299, after the changes to the first integrator and OTA1's own extraction. The bias runs were made on commit 6c0a5a4, whose bias cell and bench are unchanged since, the quantizer runs on the same bench, and the sampler runs earlier on the same cell and bench, unchanged since commit 4ece17d. sampler_stress misses at every crossed corner, as at the locked ones (1.0040 to 1.0151), and is listed in signoff/pending. Everything else holds: int1_settling reads 7.4 to 13.0 ns, and ota1_dm_pm 58.1 degrees at ss, 1.08 V and -40 C with the fast passives (51.6 before the p1-only load) and 63.1 to 68.7 at the other eight. These runs predate this build's larger OTA2 and lofas_cmfb2, the y_settle bench and the decks' start from a supply ramp, and were not made again: the crossed-corner table does not cover the second integrator as it now is.
 
 ### Comparator offsets
 
@@ -117,33 +126,40 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 ### Run times
 
-The sign-off run above took 41.7 minutes of wall time, from 22:24:37 to 23:06:19, for the five configurations side by side on the eight cores. `make signoff` prints the CPU time of every sign-off run, which the shell takes from the kernel's count for its finished child processes: 268.0 minutes user and 1.4 system, 269.4 CPU minutes in all. The previous sign-off run, on commit 053edec, took 57 minutes of wall time.
+The sign-off run above took 56.5 minutes of wall time, from 04:41:42 to 05:38:11, for the five configurations side by side, with the three runs of `make replay` holding three of the eight cores throughout; the wall time with the machine to itself was not measured. `make signoff` prints the CPU time of every sign-off run, which the shell takes from the kernel's count for its finished child processes: 275.5 minutes user and 2.7 system, 278.2 CPU minutes in all, against 272 for commit 1249a27 before the model, logic and flow benches and faults were added. The CPU count too ran beside the replay, on a machine whose cores may share their execution units, so it may read high.
 
-The split by bench below is an estimate from each run folder's file times, where a run that shared the eight cores with n others is counted at 8/n of its wall time. Over the whole run it adds up to 266.4 minutes, against the 269.4 measured.
+Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The split by bench below is an estimate from each run folder's file times, where a run that shared the eight cores with n others (the replay's three counted) is counted at 8/n of its wall time. It adds up to 273.7 minutes against the 278.2 measured. The plan's figures are those of the design review's CPU budget.
 
-| Configuration, bench | Runs | Longest run, wall (min) | All runs, wall (min) | All runs, CPU estimate (min) |
-|---|---|---|---|---|
-| lofas, modulator | 6 | 23.0 | 135.2 | 107.8 |
-| lofas, sampler | 6 | 6.7 | 33.7 | 33.6 |
-| lofas, coefficients | 3 | 11.2 | 32.6 | 32.6 |
-| lofas, quantizer | 36 | 1.0 | 30.7 | 30.7 |
-| lofas_boot, sampler | 3 | 11.5 | 33.8 | 20.1 |
-| lofas, int1_step | 3 | 9.6 | 25.0 | 19.2 |
-| lofas_dac, int1_step | 3 | 9.1 | 26.8 | 15.0 |
-| lofas, ota1_loop and ota2_loop | 6 | 1.6 | 7.0 | 3.7 |
-| lofas_ota1 and lofas_cmfb1, ota1_loop | 6 | 1.1 | 6.0 | 2.7 |
-| lofas, bias_start | 6 | 0.2 | 1.0 | 1.0 |
+| Configuration, bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
+|---|---|---|---|---|---|
+| lofas, modulator, with the model's dc runs | 6 | 20.9 | 123.7 | 71.8 | 55 |
+| lofas, coefficients | 3 | 16.6 | 44.9 | 42.9 | 18 |
+| lofas, quantizer | 36 | 1.5 | 42.7 | 31.1 | 28 |
+| lofas and lofas_boot, sampler | 9 | 12.7 | 76.8 | 46.7 | 20 |
+| lofas, model_spectrum | 7 | 5.7 | 33.7 | 24.9 | 30 |
+| lofas and lofas_dac, int1_step | 6 | 9.8 | 54.8 | 28.6 | 18 |
+| lofas, y_settle | 3 | 4.0 | 11.5 | 9.0 | |
+| lofas, fault reruns | 9 | 3.9 | 7.3 | 7.3 | 14, with DRC, LVS, extraction and builds |
+| lofas, dwa_logic and dwa_flow | 2 | 3.3 | 3.8 | 2.7 | 10 |
+| every configuration, ota1_loop and ota2_loop | 12 | 2.5 | 18.3 | 7.3 | 6 |
+| lofas, bias_start | 6 | 0.3 | 1.5 | 1.1 | 1 |
 
-Both goals are still missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The modulator takes about 18 CPU minutes a run. Its expanded deck holds 769 MOS devices (ngspice's `listing e` at typical), against the plan's budget of 500 devices, and the seven comparators alone are 343 of them. A PSP device costs about 12 us a Newton iteration. The first amplifier's own extraction (Layout) took about a fifth off a modulator run (92 against 117 s of analysis for its first 10 cycles); its effect on the other decks was not measured apart. The coefficients runs were started last, about 29 minutes into the run, and set its end.
+The modulator's own analysis takes about 8.8 CPU minutes a run with xtrtol at 7 against about 18 before, measured with the three corners side by side, two inputs each (doc/notes.rst); the model's parameter decks and its dc runs add about 1.5. The sampler, the coefficients and int1_step are the furthest over the plan. Measured alone at slow, int1_step took 2.3 CPU minutes against 7.0 for the deck it replaced, so the estimate above carries much of the machine's contention. Cutting further needs work that was not done: the bootstrapped switch's own extraction with merged fingers (the sampler's time steps are set by its clock edges, and signoff's extraction makes each finger a device), a coefficients run without its separate warm-up, and fewer devices in the modulator's comparators.
 
 ## Use
 
-The project needs the `signoff` command, which judges every row against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, Verilator, g++, Tcl with tcllib, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), and the IHP SG13G2 PDK under `PDK_ROOT`.
+The project needs the `signoff` command, which judges every row against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, g++, Tcl with tcllib, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Yosys and the stock OpenROAD flow under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. The datasheet's plots need gnuplot (Debian package gnuplot-nox), outside CI.
 
     make sim        # builds the logic and the layouts, simulates the modulator at typical, dc_in = +-0.5
     make test       # the Tcl measurement tests, then every configuration in signoff/ side by side
+
+Runs outside CI, each recorded in doc/:
+
     make crossed    # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
     make tolerance  # the modulator at typical with ngspice's default tolerances against the bench's, code by code
+    make replay     # the whole modulator with a sine at each corner, replayed through the model, into doc/replay.rst
+    make sweep      # the model's SNDR against input level at typical, into doc/sndr_sweep.rst
+    make plots      # the datasheet's curves, into doc/datasheet
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. `signoff sim signoff/lofas.toml BENCH --corner slow` runs one bench at one corner while designing.
 
@@ -152,9 +168,10 @@ The project needs the `signoff` command, which judges every row against the lock
 | cells/ | one SPICE subcircuit per block |
 | layout/ | one Magic script per drawn leaf |
 | benches/ | ngspice decks, one per bench |
-| scripts/ | Tcl measurements and command benches, the crossed-corner and tolerance runs, the layout pictures |
-| rtl/ | the logic, its d_cosim wrapper and shim |
+| scripts/ | Tcl measurements and command benches, the model's parameters and spectra, the runs outside CI, the layout pictures |
+| rtl/ | the logic, its d_cosim wrapper and shim, the real-number model (rtl/model) and the logic's benches (rtl/tb) |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
 | tests/ | tcltest files for the measurements, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | corners/ | configurations for runs outside CI |
-| doc/ | design review, design notes, the crossed-corner table, the records of attempts on unmet rows, layout pictures |
+| doc/ | the datasheet, design review, design notes, the crossed-corner, replay and sweep tables, the records of attempts on unmet rows, layout pictures and curves |
