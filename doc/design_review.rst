@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - moderate
      - A 512-cycle transistor sine record cannot resolve a 2 dB difference in SNDR from the model, because its SNDR moves by several dB with the tone's start phase alone.
      - The model is compared by replay: its update equations, with its own parameters at the corner, predict each cycle's x1 and y from the transistor record's state, input and code, and the one-step errors are tabulated in LSB of y's thresholds beside coefficients fitted on the record.
-     - make replay, doc/replay.rst
+     - make replay, doc/replay.rst (commit 2d714d8): the largest one-step error of y is 0.16, 0.13 and 0.19 LSB at typical, slow and fast, over the tenth of an LSB aimed at, from the model's c2, k and leak against the fitted ones; not yet mended (doc/notes.rst)
    * - E3
      - moderate
      - A noise power from a .noise sweep of a flat 4kTR density depends on the sweep's stop frequency, so the model's SNDR could be off by 10 dB either way.

@@ -282,6 +282,10 @@ Planted model fault that the model did not see
 Model parameter decks
   Cause and fix, each met while the decks were built: OTA2's gain read 58 instead of 280 under one mismatch draw, because the static ac deck had no dc feedback and the offset pushed the output off its operating point (a 10 Mohm dc path from each amplifier's output to its summing node, crossovers unchanged); the noise deck reached its operating point only through the transient fallback once its probes were added (the same dc paths, made noiseless); cap_cmim's series resistance sets a flat noise floor above about 100 GHz (the sweep stops there, and each end may hold at most 5% of the variance); the first spur comparison read +5 to +7 dB on noise alone, because it took plain DWA's largest noise peak against pseudo DWA's value at the same bin (with no tone clear of its floor, each record's own largest lobe is compared); spice::compose replaces a whole .param line when its first name matches, which dropped a second name (one parameter a line).
 
+Model's one-step error of y over a tenth of an LSB in the replay
+  Cause: in the sine replay (doc/replay.rst, commit 2d714d8) the model's equations, with its own parameters at each corner, predict y one cycle ahead to 0.064, 0.045 and 0.069 LSB rms at typical, slow and fast, but to 0.16, 0.13 and 0.19 LSB at worst. The linear equations with coefficients fitted on the same record leave only 0.0006 to 0.004 LSB, so the transistors hold no behaviour that those equations lack; the gap is in the model's coefficients. c2 is 1.9% high at typical and 4.4% high at slow against the fit, and 1.7% low at fast: the capacitor deck reads the capacitors with the supply off, so the switch junctions on x1 and C2's bottom plate count at zero bias. k is 1 to 3% high: the replay carries the model's coefficients without its settling term for OTA2, and the record reads y at the end of p2, where E9's remainder still stands. leak2 has the opposite sign (+0.011 in the model against -0.003 fitted at typical).
+  Fix: none in this build. The capacitor deck should read the capacitors with the clocks and supply at their operating levels, and the replay should apply the model's settling term, before the error is judged again.
+
 Loop dead zone at small inputs
   Cause: with the resonator the loop filter has no pole at dc, and the model's output below about -65 dBFS settles into a fixed alternation of codes 3 and 4 that carries none of the input (doc/sndr_sweep.rst: the tone reads 50 dB low at -70 dBFS and is gone at -75 dBFS). The ideal loop equations alone, without noise, do the same, and the model's sampled noise (about 290 uV rms) does not break the cycle out; ten times that noise does.
   Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made.
