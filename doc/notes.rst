@@ -240,6 +240,10 @@ Kit-tolerance record too slow
 Kit-tolerance record (design review D7)
   ``make tolerance`` ran the modulator at typical for dc_in = +0.5 and -0.5 twice in the work tree of commit 6c0a5a4, once with the bench's reltol 5e-3 and trtol 20 and once with ngspice's defaults, and compared every code. The first 36 cycles agree at both inputs. From cycle 37 on, 42 of the 96 codes differ at +0.5 and 9 at -0.5: a decision near a threshold goes the other way, and the loop then follows another sequence with the same mean. The 64-cycle means are 0.49554 (bench) and 0.50000 (defaults) at +0.5, one code step in the sum, and -0.50000 in both at -0.5. So the bench's tolerances move main_typical and main_corners by up to 0.0045 of full scale, 15% of their limit, and the bench keeps them because a run at the default tolerances took 1.7 times as long (37 against 22 minutes, the four runs side by side). A figure from the modulator bench carries that uncertainty.
 
+Kit-tolerance record restated (design review E8)
+  Cause: the record above compared reltol alone, because the XSPICE devices forced trtol to 1 in both of its runs.
+  Record: ``make tolerance`` ran again on commit 1129e42 at typical, the bench's deck (reltol 5e-3, xtrtol 7) against reltol 1e-3 with the forced trtol of 1. The 64-cycle means after 32 cycles were 0.50446 and -0.50000 with the bench's tolerances and 0.49554 and -0.50446 with the tight ones, so the mean errors were 0.0045 and 0 against 0.0045 and 0.0045 of full scale, two code steps apart at +0.5 and one at -0.5. The codes differ from the first cycles on (69 and 65 of 96), as a chaotic loop's do under any change of step. The run at +0.5 took 542 s of analysis with 15670 accepted and 888 rejected time points against 1905 s with 41894 and 11866.
+
 Loop benches under the drawn leaves' own configurations
   Cause: a configuration of kind analog lists only its own leaf, so the other cells that ota1_loop and int1_step use were missing ("unknown subckt lofas_ladder", then lofas_bias and lofas_clk).
   Fix: the decks include every leaf they use; signoff drops those copies where the cell is listed.
