@@ -253,7 +253,7 @@ The model, the logic and the second integrator's settling
 ----------------------------------------------------------
 
 y still settling when the latches decide
-  Cause: the seven comparators' input stages load y with about 1 pF a side in p2 (294 fF in series with the preamp gate, 145 fF a comparator in an ac run of lofas_cmp_front at slow), and OTA2 had half of OTA1's current. The y_settle bench, which steps y by the largest in-range step with the quantizer as built as its load, read y 49 mV (0.53 of a threshold step) short of its settled value where p2 falls at slow (design review E9). Without the quantizer on y the same run settled to 0.9 mV, and with the quantizer's inputs held apart from y to 0.4 mV.
+  Cause: the seven comparators' input stages load y with about 1 pF a side in p2 (294 fF in series with the preamp gate, 145 fF a comparator in an ac run of lofas_cmp_front at slow), and OTA2 had half of OTA1's current. The y_settle bench, which steps y by the largest in-range step with the quantizer as built as its load, read y 49 mV (0.53 of a threshold step) short of its settled value where p2 falls at slow (design review E9). With OTA2 at twice its current, the same run read 19.9 mV with the quantizer on y, 0.9 mV without it, and 0.4 mV with the quantizer's inputs held apart from y on fixed levels.
   Tried: OTA2 at 2 times its current with lofas_cmfb2 scaled read 19.9 mV, at 2.6 times 11.8 mV and at 3 times 11.2 mV (both with lofas_cmfb2 unchanged, whose sense plates then left y's common mode 90 mV below vcm); with OTA2 at 2 times, 10/20 um input gates in the comparators read 21.3 mV, the Miller dummies removed 22.1 mV, 1 pF on the preamp tail 19.3 mV, and the integrators' vcm taken from a second ladder 20.8 mV, so none of these is the cause. With only the three middle comparators on y it read 5.4 mV and with only the outer four 8.3 mV. The error falls more slowly than OTA2's current rises, and its cause beyond the load itself was not found.
   Fix: OTA2 carries 21 bias units (270 uA, as OTA1) with 1.2 times lofas_cmfb1's capacitors in lofas_cmfb2: 13.8 mV (0.16 of a step) at slow in the run of y_settle on the copy that was kept, under the project's own row of 0.2 at every corner. Power at typical rises by about 0.6 mW. The model carries what remains through OTA2's settling term, and the replay shows whether it does.
 
