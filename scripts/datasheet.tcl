@@ -225,9 +225,8 @@ proc datasheet::amplitude {level} {
 proc datasheet::record {results dir level frequency} {
     variable count
     variable settle
-    set codes [model::run [dict get $results executable] $dir [dict get $results params] \
-        [list sine [amplitude $level] $frequency] [expr {$count + $settle}] name level$level dwa pseudo]
-    return [spectrum::levels [lrange $codes $settle end]]
+    return [model::record [dict get $results executable] $dir [dict get $results params] \
+        [list sine [amplitude $level] $frequency] level$level pseudo $count $settle]
 }
 
 proc datasheet::first_line {message} {

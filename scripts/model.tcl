@@ -146,6 +146,13 @@ proc model::run {executable dir measured input cycles args} {
     return [read_codes $codes $cycles]
 }
 
+# count codes of a run as levels, after settle cycles of the loop's start
+# from rest; the callers source spectrum.tcl
+proc model::record {executable dir measured input name dwa count settle} {
+    set codes [run $executable $dir $measured $input [expr {$count + $settle}] name $name dwa $dwa]
+    return [spectrum::levels [lrange $codes $settle end]]
+}
+
 # the 64-cycle mean after 32 cycles, as the transistor bench takes it
 proc model::mean {codes} {
     variable first_cycle

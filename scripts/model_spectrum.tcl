@@ -41,8 +41,7 @@ proc bench::cpu_seconds {} {
 proc bench::record {executable dir measured input name dwa} {
     variable count
     variable settle
-    set codes [model::run $executable $dir $measured $input [expr {$count + $settle}] name $name dwa $dwa]
-    return [spectrum::levels [lrange $codes $settle end]]
+    return [model::record $executable $dir $measured $input $name $dwa $count $settle]
 }
 
 proc bench::write_spectrum {path powers} {

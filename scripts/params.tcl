@@ -35,7 +35,7 @@ proc params::simulate {bench parents name {values {}}} {
 }
 
 proc params::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+    if {![records::is_number $value]} {
         error "$what is not a number: $value"
     }
     return [expr {double($value)}]
