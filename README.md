@@ -130,6 +130,8 @@ The sign-off run above took 56.5 minutes of wall time, from 04:41:42 to 05:38:11
 
 A second sign-off run in a fresh clone of commit 1129e42, whose circuits and benches are those of dde28e5 but for comments, exited 0 with the same verdicts and figures but for the modulator at slow and dc_in = +0.5: a mean error of 0.0045 (one code step) instead of 0, and model_agreement 0 instead of 0.016 LSB. Two runs of the same deck and netlist thus differed by one code in 64 there; the cause was not examined. That run took 46.1 minutes of wall time (05:55:06 to 06:41:14) and 240.0 CPU minutes (237.6 user, 2.4 system), with the three model runs of `make sweep` and the two tolerance runs of `make tolerance` sharing the machine for about its first 15 and 20 minutes.
 
+A third sign-off run, in a fresh clone of commit 2d005aa with nothing else on the machine but one model run for its first 8 minutes, took 48.3 minutes of wall time (06:44:27 to 07:32:45) and 272.9 CPU minutes (270.3 user, 2.6 system), and exited 0.
+
 Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The split by bench below, for the first run, is an estimate from each run folder's file times, where a run that shared the eight cores with n others (the replay's three counted) is counted at 8/n of its wall time. It adds up to 273.7 minutes against the 278.2 measured. The plan's figures are those of the design review's CPU budget.
 
 | Configuration, bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
