@@ -33,11 +33,20 @@ xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1b ph1d ph1d
 xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias ncas pbias pcas
 + s2p s2n s2p s2n cm2 cm2 lofas_int2
 
-* dc paths for nodes that only switched charge sets, poles below 5 kHz
-rsump sump vcmi 10meg
-rsumn sumn vcmi 10meg
-rs2p s2p vcmi 10meg
-rs2n s2n vcmi 10meg
+* dc feedback around each amplifier, at the operating point of the running
+* loop. Each summing node sits at vcmi plus its own side's half of the
+* output difference, so an offset under mismatch moves the output by the
+* offset and no more. The 1 kH chokes are open far below either crossover
+bfb1p fb1p vss v = v(vcmi) + 0.5 * (v(outp) - v(outn))
+bfb1n fb1n vss v = v(vcmi) - 0.5 * (v(outp) - v(outn))
+lfb1p fb1p sump 1k
+lfb1n fb1n sumn 1k
+bfb2p fb2p vss v = v(vcmi) + 0.5 * (v(yp) - v(yn))
+bfb2n fb2n vss v = v(vcmi) - 0.5 * (v(yp) - v(yn))
+lfb2p fb2p s2p 1k
+lfb2n fb2n s2n 1k
+
+* dc path for the held x1
 rx1p x1p vcmo 10meg
 rx1n x1n vcmo 10meg
 
@@ -89,6 +98,10 @@ vc1 cm1ota cm1net dc 0 ac 0
 ic1 0 cm1ota dc 0 ac 0
 vc2 cm2ota cm2net dc 0 ac 0
 ic2 0 cm2ota dc 0 ac 0
+
+* every operating point here ends in gmin stepping, so the deck starts there
+* and skips the plain newton run that fails first (a fifth of the iterations)
+.option noopiter
 
 .control
 set num_threads=1

@@ -15,7 +15,6 @@ module lofas_dwa #(
     logic [3:0] sum_raw;
     logic [2:0] sum_wrapped;
     logic [2:0] pointer_next;
-    logic [2:0] start;
 
     // thermometer count
     always_comb begin
@@ -49,13 +48,11 @@ module lofas_dwa #(
         end
     end
 
-    // rotation: unit j is selected when (j - start) mod 7 < code
-    assign start = (pointer_q == 3'd7) ? 3'd0 : pointer_q;
-
+    // rotation: unit j is selected when (j - pointer) mod 7 < code
     always_comb begin
         for (int j = 0; j < 7; j++) begin
             logic [3:0] distance;
-            distance = (j >= start) ? 4'(j - start) : 4'(j + 7 - start);
+            distance = (j >= pointer_q) ? 4'(j - pointer_q) : 4'(j + 7 - pointer_q);
             sel[j] = distance < {1'b0, code};
         end
     end

@@ -1,8 +1,6 @@
 # the datasheet's curves from the model at typical, outside ci
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here model.tcl]
-source [file join $here spectrum.tcl]
+source [file join [file dirname [file normalize [info script]]] model_spectrum.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,14 +12,6 @@ namespace eval datasheet {
     variable table [file join doc sndr_sweep.rst]
     variable pictures [file join doc datasheet]
 
-    # as model_spectrum takes its records, so that the -3 dBFS point repeats
-    # its sndr_low_db
-    variable count [expr {1 << 18}]
-    variable settle 512
-    variable fs 20e6
-    variable band 625e3
-    variable tone 200e3
-    variable quiet_tone 100e3
     variable levels {-80 -75 -70 -65 -60 -55 -50 -45 -40 -35 -30 -25 -20 -15 -10 -5 -3 0}
 
     # a tone's lobe under this is the transform's rounding: the loop let
@@ -221,12 +211,10 @@ proc datasheet::amplitude {level} {
     return [expr {pow(10.0, $level / 20.0)}]
 }
 
-# the last count codes of a run as levels, as model_spectrum records them
+# model_spectrum's record, so that the -3 dBFS point repeats its sndr_low_db
 proc datasheet::record {results dir level frequency} {
-    variable count
-    variable settle
-    return [model::record [dict get $results executable] $dir [dict get $results params] \
-        [list sine [amplitude $level] $frequency] level$level pseudo $count $settle]
+    return [model_spectrum::record [dict get $results executable] $dir [dict get $results params] \
+        [list sine [amplitude $level] $frequency] level$level pseudo]
 }
 
 proc datasheet::first_line {message} {
@@ -239,10 +227,7 @@ proc datasheet::first_line {message} {
 proc datasheet::sweep_levels {results dir} {
     variable levels
     variable rounding_dbfs
-    variable count
-    variable fs
-    variable band
-    variable tone
+    namespace upvar ::model_spectrum count count fs fs band band low tone
     lassign [model::coherent $tone $count] bin frequency
     set last [spectrum::band_bin $count $fs $band]
     set rows {}
@@ -335,11 +320,8 @@ proc datasheet::table_row {row} {
 
 proc datasheet::table_text {rows status corner} {
     variable rounding_dbfs
-    variable count
-    variable settle
-    variable tone
-    variable band
     variable sample
+    namespace upvar ::model_spectrum count count settle settle band band low tone
     lassign [model::coherent $tone $count] bin frequency
     set words [corner_words $corner]
     set lines [list \
@@ -434,34 +416,6 @@ proc datasheet::sweep {} {
     return $failed
 }
 
-# a spectrum that model_spectrum wrote: its header, then every bin of a
-# record of count samples from dc to fs/2 as frequency and dBFS
-proc datasheet::check_spectrum {path} {
-    variable count
-    variable fs
-    set lines [split [string trim [slurp $path]] \n]
-    if {[string trim [lindex $lines 0]] ne "# frequency_hz power_dbfs"} {
-        error "$path does not start with model_spectrum's header"
-    }
-    set bins [expr {$count / 2 + 1}]
-    if {[llength $lines] - 1 != $bins} {
-        error "$path holds [expr {[llength $lines] - 1}] bins, not $bins"
-    }
-    set step [expr {$fs / $count}]
-    set bin 0
-    foreach line [lrange $lines 1 end] {
-        if {[catch {llength $line} words] || $words != 2
-            || ![is_number [lindex $line 0]] || ![is_number [lindex $line 1]]} {
-            error "$path line [expr {$bin + 2}] is not a frequency and a level: $line"
-        }
-        if {abs([lindex $line 0] - $bin * $step) > 0.1} {
-            error "$path gives bin $bin at [lindex $line 0] Hz, not [expr {$bin * $step}]"
-        }
-        incr bin
-    }
-    return $path
-}
-
 proc datasheet::gnuplot {script path} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed (Debian package gnuplot-nox)"
@@ -495,14 +449,11 @@ proc datasheet::quote {text} {
 
 # the output spectrum at -3 dBFS over the whole first nyquist zone
 proc datasheet::plot_spectrum {results out} {
-    variable band
-    variable fs
-    variable count
-    variable tone
+    namespace upvar ::model_spectrum count count fs fs band band low tone
     lassign [model::coherent $tone $count] bin frequency
-    set data [check_spectrum [file join [dict get $results dir] spectra low_pseudo.txt]]
-    set title [format "Model output at -3 dBFS, %.2f kHz, pseudo DWA\n%s, Blackman-Harris window, 2^18 points" \
-        [expr {$frequency / 1e3}] [corner_words [dict get $results corner]]]
+    set data [model_spectrum::check_spectrum [file join [dict get $results dir] spectra low_pseudo.txt]]
+    set title [format "Model output at -3 dBFS, %.2f kHz, pseudo DWA\n%s, Blackman-Harris window, 2^%d points" \
+        [expr {$frequency / 1e3}] [corner_words [dict get $results corner]] [expr {int(log($count) / log(2))}]]
     set script [join [list [terminal $title] \
         "set output [quote $out]" \
         "set logscale x" \
@@ -512,12 +463,13 @@ proc datasheet::plot_spectrum {results out} {
         "set xlabel 'frequency (Hz)'" \
         "set ylabel 'power in a bin (dBFS)'" \
         "set arrow from $band, graph 0 to $band, graph 1 nohead dt 2 lc rgb '#c00000'" \
-        "set label '625 kHz band edge' at $band, graph 0.93 left offset 0.5,0 tc rgb '#c00000'" \
+        "set label '[format %g [expr {$band / 1e3}]] kHz band edge' at $band, graph 0.93 left offset 0.5,0 tc rgb '#c00000'" \
         "plot [quote $data] every ::1 using 1:2 with lines lw 1 lc rgb '#1f4e9c' notitle"] \n]
     return [gnuplot $script $out]
 }
 
 proc datasheet::plot_sweep {rows corner out} {
+    namespace upvar ::model_spectrum band band
     set good [measured $rows]
     lassign [peak $rows] best where
     set data [file rootname $out].dat
@@ -546,7 +498,7 @@ proc datasheet::plot_sweep {rows corner out} {
         "set yrange \[$bottom:80\]" \
         "set xtics 10" \
         "set xlabel 'input level (dBFS)'" \
-        "set ylabel 'SNDR over 625 kHz (dB)'" \
+        "set ylabel 'SNDR over [format %g [expr {$band / 1e3}]] kHz (dB)'" \
         "plot [quote $data] using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb '#1f4e9c' notitle"] \n]
     return [gnuplot $script $out]
 }
@@ -554,9 +506,9 @@ proc datasheet::plot_sweep {rows corner out} {
 # plain against pseudo dwa at -40 dBFS over the band; plain is drawn last so
 # that its tones show above pseudo's floor
 proc datasheet::plot_dwa {plain pseudo title out} {
-    variable band
-    check_spectrum $plain
-    check_spectrum $pseudo
+    namespace upvar ::model_spectrum band band
+    model_spectrum::check_spectrum $plain
+    model_spectrum::check_spectrum $pseudo
     set script [join [list [terminal $title] \
         "set output [quote $out]" \
         "set xrange \[0:[expr {$band / 1e3}]\]" \
@@ -571,8 +523,7 @@ proc datasheet::plot_dwa {plain pseudo title out} {
 # the two dwa plots' titles from model_spectrum's figures: the mismatch, and
 # plain dwa's largest spur or, with none clear of its floor, its largest lobe
 proc datasheet::dwa_titles {figures} {
-    variable quiet_tone
-    variable count
+    namespace upvar ::model_spectrum count count small quiet_tone
     lassign [model::coherent $quiet_tone $count] bin frequency
     set head [format "Plain against pseudo DWA, -40 dBFS at %.2f kHz" [expr {$frequency / 1e3}]]
 

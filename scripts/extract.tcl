@@ -54,14 +54,37 @@ if {[catch {
     set channel [open $::env(NETLIST_OUT) w]
     puts $channel "* $cell, extracted by scripts/extract.tcl (capacitance only, parallel fingers merged)"
     puts $channel ".subckt $cell $ports"
-    # pre_layout=0 takes out the model's own fringe estimate, which the
-    # extracted wiring capacitors replace
+    # magic writes the wiring capacitors in an order that follows memory
+    # addresses, and ngspice's sums follow the netlist's order, so each
+    # extraction of one layout gave the chaotic modulator other codes. The
+    # elements are sorted and numbered again, each capacitor's nodes in order
+    regsub -all {\n\+} $body { } body
+    set elements {}
     foreach line [split $body \n] {
-        if {[regexp {^X.* sg13_(lv|hv)_(n|p)mos } $line]} {
-            append line " pre_layout=0"
+        if {![regexp {^[XCR]} $line]} {
+            continue
         }
-        if {[regexp {^[XCR+]} $line]} {
-            puts $channel $line
+        set kind [string index $line 0]
+        set rest [lrange $line 1 end]
+        if {$kind eq "C"} {
+            lassign $rest first second value
+            set rest [list {*}[lsort [list $first $second]] $value]
+        }
+        # pre_layout=0 takes out the model's own fringe estimate, which the
+        # extracted wiring capacitors replace
+        if {$kind eq "X" && [regexp { sg13_(lv|hv)_(n|p)mos } $line]} {
+            lappend rest pre_layout=0
+        }
+        lappend elements [list $kind $rest]
+    }
+    foreach kind {X R C} {
+        set number 0
+        foreach rest [lsort [lmap element $elements {
+            if {[lindex $element 0] ne $kind} continue
+            lindex $element 1
+        }]] {
+            puts $channel "$kind$number $rest"
+            incr number
         }
     }
     puts $channel ".ends $cell"

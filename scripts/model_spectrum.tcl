@@ -1,11 +1,10 @@
 # model_spectrum bench: the parameter decks at the run's corner and draw,
 # then the model's spectra
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts params.tcl]
-source [file join $root scripts model.tcl]
+source [file join [file dirname [file normalize [info script]]] params.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
-namespace eval bench {
+namespace eval model_spectrum {
     variable count [expr {1 << 18}]
     variable settle 512
     variable fs 20e6
@@ -23,9 +22,11 @@ namespace eval bench {
     variable scales {{5 10} {20 40}}
     variable kit_sigma 0.001
     variable pattern_seed 20261221
+
+    variable spectrum_header "# frequency_hz power_dbfs"
 }
 
-proc bench::cpu_seconds {} {
+proc model_spectrum::cpu_seconds {} {
     set handle [open /proc/self/stat]
     set fields [split [string trim [lindex [split [read $handle] )] end]]]
     close $handle
@@ -38,17 +39,18 @@ proc bench::cpu_seconds {} {
 
 # the last count codes of a run as levels; the first cycles are the loop's
 # start from rest
-proc bench::record {executable dir measured input name dwa} {
+proc model_spectrum::record {executable dir measured input name dwa} {
     variable count
     variable settle
     return [model::record $executable $dir $measured $input $name $dwa $count $settle]
 }
 
-proc bench::write_spectrum {path powers} {
+proc model_spectrum::write_spectrum {path powers} {
     variable count
     variable fs
+    variable spectrum_header
     set handle [open $path w]
-    puts $handle "# frequency_hz power_dbfs"
+    puts $handle $spectrum_header
     set bin 0
     foreach power $powers {
         puts $handle [format "%.1f %.2f" [expr {$bin * $fs / $count}] [expr {10 * log10(max($power, 1e-30) / 0.5)}]]
@@ -57,8 +59,42 @@ proc bench::write_spectrum {path powers} {
     close $handle
 }
 
+# a spectrum as write_spectrum leaves it: the header, then every bin of a
+# record of count samples from dc to fs/2 as frequency and dBFS
+proc model_spectrum::check_spectrum {path} {
+    variable count
+    variable fs
+    variable spectrum_header
+    if {![file exists $path]} {
+        error "no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne $spectrum_header} {
+        error "$path does not start with model_spectrum's header"
+    }
+    set bins [expr {$count / 2 + 1}]
+    if {[llength $lines] - 1 != $bins} {
+        error "$path holds [expr {[llength $lines] - 1}] bins, not $bins"
+    }
+    set step [expr {$fs / $count}]
+    set bin 0
+    foreach line [lrange $lines 1 end] {
+        if {[catch {llength $line} words] || $words != 2
+            || ![records::is_number [lindex $line 0]] || ![records::is_number [lindex $line 1]]} {
+            error "$path line [expr {$bin + 2}] is not a frequency and a level: $line"
+        }
+        if {abs([lindex $line 0] - $bin * $step) > 0.1} {
+            error "$path gives bin $bin at [lindex $line 0] Hz, not [expr {$bin * $step}]"
+        }
+        incr bin
+    }
+    return $path
+}
+
 # the fourteen units with their spread about the mean scaled by scale
-proc bench::scaled_units {measured scale} {
+proc model_spectrum::scaled_units {measured scale} {
     variable kit_sigma
     variable pattern_seed
     set names {}
@@ -94,7 +130,7 @@ proc bench::scaled_units {measured scale} {
     return [list $result [expr {$spread < 1e-6}]]
 }
 
-proc bench::unit_sigma_pct {measured} {
+proc model_spectrum::unit_sigma_pct {measured} {
     set values {}
     for {set j 0} {$j < 7} {incr j} {
         lappend values [dict get $measured unit_p${j}_ff] [dict get $measured unit_n${j}_ff]
@@ -107,7 +143,7 @@ proc bench::unit_sigma_pct {measured} {
     return [expr {100 * sqrt($sum / 13.0)}]
 }
 
-proc bench::main {} {
+proc model_spectrum::main {} {
     global env
     variable count
     variable fs
@@ -254,7 +290,9 @@ proc bench::main {} {
     puts [format "cpu_s = %.1f" [cpu_seconds]]
 }
 
-if {[catch {bench::main} message]} {
-    puts stderr "model_spectrum: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model_spectrum::main} message]} {
+        puts stderr "model_spectrum: $message"
+        exit 1
+    }
 }
