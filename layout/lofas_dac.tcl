@@ -16,21 +16,24 @@ set plan {
     {d  d  d  d  d}
 }
 
-# unit pitch; the 5.4 um gaps between columns carry the top plate lines
+# unit pitch; the 5.4 um gaps between columns carry the top plate lines and
+# those between rows the bottom plate tracks. At an 11.8 um row pitch the
+# top plate above or below a unit coupled about 0.07 fF to its bottom plate,
+# and no centred plan gives every unit of a side the same neighbours.
 set pitch_x 15.0
-set pitch_y 11.8
+set pitch_y 15.0
 set columns 5
 set rows 7
 
-# bottom plates leave on metal4 in the column gaps: unit, gap (left column),
-# track offset from that column, up or down
-set exits {
-    n3 0 6.6 up    n1 0 7.2 up    p0 0 7.8 up
-    p4 0 6.6 down  p5 0 7.2 down
-    n2 1 7.8 up    p1 1 8.4 up
-    n4 2 6.6 down  n6 2 7.2 down
-    p2 3 7.2 up    n0 3 7.8 up
-    p3 3 6.6 down  n5 3 7.2 down  p6 3 7.8 down
+# bottom plate routes: unit, row gap above or below it, exit to the left or
+# right, lane in the gap (0 nearest the unit). A track that passes over
+# another's riser takes the far lane.
+set routes {
+    p0 up   left  0    p1 up   left  1    n0 up   right 0
+    n1 up   left  0    n2 up   left  1    p2 up   right 0
+    n3 up   left  0    p3 down right 0
+    p4 down left  0    n4 down right 1    n5 down right 0
+    p5 down left  0    n6 down right 1    p6 down right 0
 }
 
 proc um {value} { return [format %.3fum $value] }
@@ -76,15 +79,6 @@ proc tie {x y dx dy} {
     }
 }
 
-# via4 on a metal5 tab from a plate edge into a column gap, at least 0.81 um
-# from any MIM
-proc tab {x_plate side x_via y} {
-    set edge [expr {$x_plate + $side * 5.4}]
-    set end [expr {$x_via + $side * 0.2}]
-    rect m5 [expr {min($edge, $end)}] [expr {$y - 0.5}] [expr {max($edge, $end)}] [expr {$y + 0.5}]
-    rect via4 [expr {$x_via - 0.145}] [expr {$y - 0.35}] [expr {$x_via + 0.145}] [expr {$y + 0.35}]
-}
-
 if {[catch {
     drc off
     load lofas_dac
@@ -127,82 +121,80 @@ if {[catch {
         }
     }
 
-    # centre dummy: top plate on a TopMetal2 strap to the ring, drawn out
-    # to both sides so that top_p and top_n see the same strap
+    # centre dummy: both plates tied to the vss strip above it
     set centre_x [column_x 2]
     set centre_y [row_y 3]
-    rect m7 [expr {$left - 1.0}] [expr {$centre_y - 1.0}] [expr {$right + 1.0}] [expr {$centre_y + 1.0}]
-    foreach x [list $left $centre_x $right] {
-        rect via6 [expr {$x - 0.95}] [expr {$centre_y - 0.95}] [expr {$x + 0.95}] [expr {$centre_y + 0.95}]
-    }
+    tie $centre_x $centre_y 0 1
 
-    # centre dummy: bottom plate on metal4 to the ring
-    set tie_y [expr {$centre_y - 3.0}]
-    tab $centre_x -1 [expr {[column_x 1] + 9.0}] $tie_y
-    tab $left 1 [expr {$left + 6.0}] $tie_y
-    rect m4 [expr {$left + 5.75}] [expr {$tie_y - 0.25}] [expr {[column_x 1] + 9.25}] [expr {$tie_y + 0.25}]
-
-    # top plate lines: p in gaps 0 and 2, n in gaps 1 and 3
+    # top plate lines: p in gaps 0 and 2, n in gaps 1 and 3. Every line runs
+    # the whole height of the core, so that each plate has a p line on one
+    # side and an n line on the other.
     set bus_top [expr {$top + 8.6}]
     set bus_bottom [expr {$bottom - 8.6}]
-    array set reach {0 1e9 1 -1e9 2 1e9 3 -1e9}
     for {set j 1} {$j < $rows - 1} {incr j} {
         for {set i 1} {$i < $columns - 1} {incr i} {
             set name $place($i,$j)
             if {$name eq "d"} continue
             set x [column_x $i]
             set y [row_y $j]
-            set side [string index $name 0]
-            if {($side eq "p") == ($i % 2 == 1)} {
-                set gap [expr {$i - 1}]
+            if {([string index $name 0] eq "p") == ($i % 2 == 1)} {
                 rect m6 [expr {$x - 6.5}] [expr {$y - 1.5}] [expr {$x - 4.6}] [expr {$y + 1.5}]
             } else {
-                set gap $i
                 rect m6 [expr {$x + 4.6}] [expr {$y - 1.5}] [expr {$x + 6.5}] [expr {$y + 1.5}]
-            }
-            if {$side eq "p"} {
-                set reach($gap) [expr {min($reach($gap), $y - 1.5)}]
-            } else {
-                set reach($gap) [expr {max($reach($gap), $y + 1.5)}]
             }
         }
     }
     foreach gap {0 2} {
         set x [expr {[column_x $gap] + 7.5}]
-        rect m6 [expr {$x - 1.0}] $reach($gap) [expr {$x + 1.0}] $bus_top
+        rect m6 [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] $bus_top
     }
     foreach gap {1 3} {
         set x [expr {[column_x $gap] + 7.5}]
-        rect m6 [expr {$x - 1.0}] $bus_bottom [expr {$x + 1.0}] $reach($gap)
+        rect m6 [expr {$x - 1.0}] $bus_bottom [expr {$x + 1.0}] $top
     }
     pin top_p m6 [expr {[column_x 0] + 6.5}] $bus_top [expr {[column_x 2] + 8.5}] [expr {$bus_top + 3.0}]
     pin top_n m6 [expr {[column_x 1] + 6.5}] [expr {$bus_bottom - 3.0}] [expr {[column_x 3] + 8.5}] $bus_bottom
 
-    # bottom plates: tab on the gap side of the unit, track to the edge
-    set edge_top [expr {$bus_top + 4.0}]
-    set edge_bottom [expr {$bus_bottom - 4.0}]
-    foreach {name gap offset way} $exits {
+    # vss on metal5 around every unit, 0.6 um from its plate (M5.f): a strip
+    # along each row gap and a fill under each top plate line. Magic counts
+    # the fringe from a track to a line anywhere within 8 um where no metal5
+    # lies between them, so the fill runs the whole length of every line.
+    for {set j 1} {$j < $rows} {incr j} {
+        set y [expr {[row_y $j] + $pitch_y / 2.0}]
+        rect m5 [expr {$left - 5.6}] [expr {$y - 1.2}] [expr {$right + 5.6}] [expr {$y + 1.2}]
+    }
+    for {set i 0} {$i < $columns - 1} {incr i} {
+        set x [expr {[column_x $i] + $pitch_x / 2.0}]
+        rect m5 [expr {$x - 1.3}] [expr {$bottom - 5.6}] [expr {$x + 1.3}] [expr {$top + 5.6}]
+    }
+
+    # bottom plates: a metal5 tab from the plate into the row gap with via4
+    # at least 0.81 um from the MIM, then metal4 under the strip to the edge.
+    # The tab and the short riser above it are all of a route that a top
+    # plate sees, and they face the unit's own in the same way for each unit.
+    foreach {name way exit lane} $routes {
         foreach key [array names place] {
             if {$place($key) eq $name} { lassign [split $key ,] i j }
         }
         set x [column_x $i]
-        set track [expr {[column_x $gap] + $offset}]
-        set side [expr {$track > $x ? 1 : -1}]
-        if {$way eq "up"} {
-            set y [expr {[row_y $j] + 2.5}]
-            set end $edge_top
+        set sign [expr {$way eq "up" ? 1 : -1}]
+        set edge [expr {[row_y $j] + $sign * 5.4}]
+        set via_y [expr {[row_y $j] + $sign * 5.905}]
+        set tab_end [expr {[row_y $j] + $sign * 6.05}]
+        set track_y [expr {[row_y $j] + $sign * ($pitch_y / 2.0 - 0.5 + 0.5 * $lane)}]
+        rect m5 [expr {$x - 0.25}] [expr {min($edge, $tab_end)}] [expr {$x + 0.25}] [expr {max($edge, $tab_end)}]
+        rect via4 [expr {$x - 0.145}] [expr {$via_y - 0.145}] [expr {$x + 0.145}] [expr {$via_y + 0.145}]
+        rect m4 [expr {$x - 0.145}] [expr {min($via_y, $track_y) - 0.145}] [expr {$x + 0.145}] [expr {max($via_y, $track_y) + 0.145}]
+        if {$exit eq "left"} {
+            set end [expr {$left - 7.6}]
+            set pin_x [expr {$end + 1.0}]
         } else {
-            set y [expr {[row_y $j] - 2.5}]
-            set end $edge_bottom
+            set end [expr {$right + 7.6}]
+            set pin_x [expr {$end - 1.0}]
         }
-        tab $x $side $track $y
-        rect m4 [expr {$track - 0.145}] [expr {min($y, $end)}] [expr {$track + 0.145}] [expr {max($y, $end)}]
-        set port [string map {p bp n bn} $name]
-        if {$way eq "up"} {
-            pin $port m4 [expr {$track - 0.145}] [expr {$end - 1.0}] [expr {$track + 0.145}] $end
-        } else {
-            pin $port m4 [expr {$track - 0.145}] $end [expr {$track + 0.145}] [expr {$end + 1.0}]
-        }
+        rect m4 [expr {min($x, $end)}] [expr {$track_y - 0.145}] [expr {max($x, $end)}] [expr {$track_y + 0.145}]
+        pin [string map {p bp n bn} $name] m4 [expr {min($end, $pin_x)}] [expr {$track_y - 0.145}] \
+            [expr {max($end, $pin_x)}] [expr {$track_y + 0.145}]
     }
 
     pin vss m5 [expr {$left - 6.7}] [expr {$bottom - 1.0}] [expr {$left - 5.4}] [expr {$bottom + 1.0}]
