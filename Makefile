@@ -2,9 +2,9 @@ BUILD := build
 COSIM := $(BUILD)/cosim/lofas_dwa_cosim.so
 RTL := rtl/lofas_dwa.sv rtl/lofas_dwa_cosim.v
 
-.PHONY: all cosim layout unit sim crossed tolerance replay sweep plots test signoff clean
+.PHONY: all cosim layout model unit sim crossed tolerance replay replay-table sweep plots test signoff clean
 
-all: cosim layout
+all: cosim layout model
 
 cosim: $(COSIM)
 
@@ -49,6 +49,16 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds scripts/extract.tcl cells/%.spice
 		|| (cat extract.log; exit 1)
 	test -s $@ || (cat $(BUILD)/extracted/$*.work/extract.log; echo "no netlist written for $*"; exit 1)
 
+# the real-number model, verilated once for every bench that runs it; a bench
+# whose sources differ from build/model/sources.txt builds its own
+MODEL := $(BUILD)/model/obj/lofas_model
+MODEL_SOURCES := $(wildcard rtl/model/*.sv) rtl/lofas_dwa.sv
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) scripts/model.tcl
+	tclsh scripts/model.tcl
+
 unit:
 	tclsh tests/all.tcl
 
@@ -71,6 +81,11 @@ tolerance: cosim layout
 replay: cosim layout
 	tclsh scripts/replay.tcl run typical slow fast; tclsh scripts/replay.tcl table
 
+# doc/replay.rst again from the records on disk, with only the model's
+# parameter decks run anew at each corner; about five CPU minutes at slow
+replay-table: layout
+	tclsh scripts/replay.tcl params typical slow fast; tclsh scripts/replay.tcl table
+
 # the datasheet's curves from the model at typical, into doc/sndr_sweep.rst
 # and doc/datasheet; plots needs gnuplot (Debian package gnuplot-nox)
 sweep: cosim layout
@@ -82,10 +97,14 @@ plots:
 # every configuration side by side, each verdict printed whole after all end
 CONFIGS := $(notdir $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-signoff: cosim layout
+# lofas takes every core, and each leaf's few runs go one at a time beside it
+CORES := $(shell nproc)
+
+signoff: cosim layout model
 	mkdir -p $(BUILD)/verdicts
 	for config in $(CONFIGS); do \
-		(signoff run signoff/$$config.toml > $(BUILD)/verdicts/$$config.log 2>&1; \
+		cores=1; test $$config = lofas && cores=$(CORES); \
+		(signoff run -j $$cores signoff/$$config.toml > $(BUILD)/verdicts/$$config.log 2>&1; \
 		 echo $$? > $(BUILD)/verdicts/$$config.status) & \
 	done; wait; times > $(BUILD)/verdicts/cpu.txt
 	status=0; for config in $(CONFIGS); do \

@@ -24,6 +24,7 @@ namespace eval model {
         full_scale_v 0.6 phase_ns 22.8 sampler_c3 0 noise_uv_rms 0
         cs_ff 1063.65 cf1_ff 2100 cr_ff 27.09 cp_ff 2100
         c2_ff 266.6667 cf2_ff 200 ck_ff 400 cx1_ff 800 c2_bottom_ff 0
+        x1_hold_gain 1 cf1_hold_gain 1
         unit_p0_ff 150 unit_p1_ff 150 unit_p2_ff 150 unit_p3_ff 150
         unit_p4_ff 150 unit_p5_ff 150 unit_p6_ff 150
         unit_n0_ff 150 unit_n1_ff 150 unit_n2_ff 150 unit_n3_ff 150
@@ -35,15 +36,43 @@ namespace eval model {
     }
 }
 
-# verilated into dir/model unless already there; returns the executable
-proc model::build {dir} {
+# the model's sources as one text; a build is reused only for the same text
+proc model::source_text {} {
     variable root
     variable sources
-    set work [file join $dir model]
-    set executable [file join $work obj lofas_model]
-    if {[file executable $executable]} {
-        return $executable
+    set text ""
+    foreach source $sources {
+        set channel [open [file join $root $source] r]
+        append text "// $source\n" [read $channel]
+        close $channel
     }
+    return $text
+}
+
+# the executable that make model left in build/model, if it was built from
+# the sources as they are now, else ""
+proc model::prebuilt {} {
+    variable root
+    set work [file join $root build model]
+    set executable [file join $work obj lofas_model]
+    set stamp [file join $work sources.txt]
+    if {![file executable $executable] || ![file exists $stamp]} {
+        return ""
+    }
+    set channel [open $stamp r]
+    set text [read $channel]
+    close $channel
+    if {$text ne [source_text]} {
+        return ""
+    }
+    return $executable
+}
+
+# verilated into work; returns the executable
+proc model::verilate {work} {
+    variable root
+    variable sources
+    set executable [file join $work obj lofas_model]
     file mkdir $work
     set paths {}
     foreach source $sources {
@@ -59,6 +88,19 @@ proc model::build {dir} {
         error "the model built no executable, see $log"
     }
     return $executable
+}
+
+# the prebuilt model, else one verilated into dir/model unless already there
+proc model::build {dir} {
+    set executable [prebuilt]
+    if {$executable ne ""} {
+        return $executable
+    }
+    set executable [file join $dir model obj lofas_model]
+    if {[file executable $executable]} {
+        return $executable
+    }
+    return [verilate [file join $dir model]]
 }
 
 # the measured parameters over the ideal ones; a name the model does not
@@ -112,10 +154,11 @@ proc model::read_codes {path count} {
 }
 
 # input is {dc LEVEL} or {sine AMPLITUDE FREQUENCY}, in full scale and hertz;
-# options: dwa pseudo|plain, seed N, name NAME (of the files in dir)
+# options: dwa pseudo|plain, seed N, name NAME (of the files in dir), trace
+# PATH (every cycle's record, as the transistor replay writes it)
 proc model::run {executable dir measured input cycles args} {
     variable seed
-    set options [dict merge [dict create dwa pseudo seed $seed name model] $args]
+    set options [dict merge [dict create dwa pseudo seed $seed name model trace ""] $args]
     switch -- [lindex $input 0] {
         dc {
             if {[llength $input] != 2} {
@@ -139,6 +182,9 @@ proc model::run {executable dir measured input cycles args} {
     set codes [file join $dir $name.codes]
     file delete $codes
     set log [file join $dir $name.log]
+    if {[dict get $options trace] ne ""} {
+        lappend stimulus +trace=[dict get $options trace]
+    }
     if {[catch {exec $executable +params=$params +codes=$codes +cycles=$cycles \
             +dwa=[dict get $options dwa] +seed=[dict get $options seed] {*}$stimulus > $log 2>@1} message]} {
         error "the model failed, see $log: $message"
@@ -187,4 +233,19 @@ proc model::coherent {frequency count} {
         incr bin -1
     }
     return [list $bin [expr {$bin / ($period * $count)}]]
+}
+
+# make model: built once into build/model, with the sources it was built from
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set work [file join $model::root build model]
+        file delete -force $work
+        model::verilate $work
+        set channel [open [file join $work sources.txt] w]
+        puts -nonewline $channel [model::source_text]
+        close $channel
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

@@ -10,9 +10,13 @@ namespace eval params {
     variable core_parents {lofas_int1 lofas_int2 lofas_quant lofas}
     variable integrator_parents {lofas_int1 lofas_int2}
 
-    # sampler deck: a coherent record of 32 samples, one period of the tone
+    # sampler deck: a coherent record of 32 samples, one period of the tone,
+    # read from 274.5 ns every 50 ns, each 0.8 ns after p1d starts to fall
     variable sampler_samples 32
     variable sampler_vpp 0.85
+    variable sampler_tone 625e3
+    variable sampler_first_edge 273.7e-9
+    variable sampler_period 50e-9
 }
 
 proc params::environment {} {
@@ -89,12 +93,22 @@ proc params::capacitors {caps} {
     # ck is crossed: x1n feeds s2p
     dict set result ck_ff [pair $caps dx1n dx1p hs2p hs2n]
 
-    # x1 in p1 holds cx, ck and its wiring, but not c2, whose switch is off here
-    dict set result cx1_ff [expr {([cap $caps dx1p self] + [cap $caps dx1n self]) / 2.0}]
+    # x1 holds its charge on cx, ck and its wiring when p2 falls, and shares
+    # it with c2, c2's bottom plate and the switch between them in p1. The
+    # core is read unpowered, so each node takes the change that the bias
+    # copies show between zero and the operating point
+    set x1 0.0
+    set joined 0.0
+    foreach side {p n} {
+        set x1 [expr {$x1 + [cap $caps dx1$side self]
+            + [cap $caps gx1$side bias] - [cap $caps gx1$side zero]}]
+        set joined [expr {$joined + [cap $caps dx1c2b$side self]
+            + [cap $caps px1c2b$side bias] - [cap $caps px1c2b$side zero]}]
+    }
+    dict set result cx1_ff [expr {$x1 / 2.0}]
 
-    # c2's bottom plate and its switches share x1 too; their charge goes to vcmo
-    dict set result c2_bottom_ff [expr {([cap $caps dc2bp self] - [cap $caps dc2bp hc2tp]
-        + [cap $caps dc2bn self] - [cap $caps dc2bn hc2tn]) / 2.0}]
+    # the rest of the node in p1, whose charge goes to vcmo in p2
+    dict set result c2_bottom_ff [expr {($joined - $x1) / 2.0 - [dict get $result c2_ff]}]
 
     # a unit's differential weight: its own top plate less the other side's
     for {set j 0} {$j < 7} {incr j} {
@@ -109,8 +123,44 @@ proc params::capacitors {caps} {
     return $result
 }
 
+# "hold x1 GAIN" and "hold cf1 GAIN" lines: what x1's hold capacitor and
+# cf1's floating plate keep of x1 when p2's switches open
+proc params::read_holds {log} {
+    set result [dict create]
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {![string match "hold *" $line]} {
+            continue
+        }
+        if {[llength $line] != 3} {
+            error "garbled hold line: $line"
+        }
+        lassign $line - name value
+        set value [number $value "hold gain of $name"]
+        if {$value < 0.5 || $value > 1.5} {
+            error "hold gain of $name reads $value"
+        }
+        if {[dict exists $result ${name}_hold_gain]} {
+            error "hold gain of $name appears twice"
+        }
+        dict set result ${name}_hold_gain $value
+    }
+    foreach name {x1 cf1} {
+        if {![dict exists $result ${name}_hold_gain]} {
+            error "no hold gain of $name"
+        }
+    }
+    return $result
+}
+
+# the deck's three parts: the core, and the powered copies held and driven
 proc params::caps {} {
-    return [capacitors [read_caps [simulate param_caps.sp [set [namespace current]::core_parents] param_caps]]]
+    variable core_parents
+    set log ""
+    foreach part {1 2 3} {
+        append log [simulate param_caps.sp $core_parents param_caps_$part [list part $part]]
+    }
+    return [dict merge [capacitors [read_caps $log]] [read_holds $log]]
 }
 
 # the trip points' offsets from their ideal thresholds, in mV, by
@@ -168,8 +218,40 @@ proc params::cubic {ratio amplitude} {
     return [expr {4.0 * $ratio / ($amplitude ** 2 * (1.0 - 3.0 * $ratio))}]
 }
 
+# how long before p1d starts to fall the sampled input was taken, from the
+# phase of the record's fundamental against the source's sine
+proc params::delay {samples} {
+    variable sampler_tone
+    variable sampler_first_edge
+    variable sampler_period
+    set count [llength $samples]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $samples {
+        set angle [expr {2 * acos(-1) * $k / $count}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr k
+    }
+    if {hypot($real, $imaginary) == 0} {
+        error "the sampler's record holds no tone"
+    }
+
+    # the record's sine has the phase the source had a delay before each edge
+    set omega [expr {2 * acos(-1) * $sampler_tone}]
+    if {abs($omega * $sampler_period * $count - 2 * acos(-1)) > 1e-9} {
+        error "a record of $count samples is not one period of the tone"
+    }
+    set phase [expr {atan2($imaginary, $real) + acos(-1) / 2}]
+    set delay [expr {$sampler_first_edge - $phase / $omega}]
+    set period [expr {1.0 / $sampler_tone}]
+    set delay [expr {$delay - $period * round($delay / $period)}]
+    return [expr {$delay * 1e9}]
+}
+
 # the sampler's cubic term from the signed third harmonic of a coherent
-# record at the sampler row's amplitude
+# record at the sampler row's amplitude, and its delay
 proc params::sampler {} {
     global env
     variable sampler_samples
@@ -183,7 +265,7 @@ proc params::sampler {} {
     set amplitude [expr {$sampler_vpp / 2.0 / ($env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN))}]
     return [dict create sampler_c3 [cubic $ratio $amplitude] \
         sampler_hd3_db [expr {20.0 * log10(abs($ratio) + 1e-20)}] \
-        sampler_thd_db [spectrum::thd_db $samples]]
+        sampler_thd_db [spectrum::thd_db $samples] sampler_delay_ns [delay $samples]]
 }
 
 # the first integrator's sampled noise in uV rms, referred to the input and

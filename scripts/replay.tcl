@@ -1,6 +1,6 @@
-# the model's loop equations replayed one step at a time on a transistor run
-# of the whole modulator with a sine input; without arguments this is the
-# bench that signoff sim runs
+# the model's update equations replayed one step at a time on a transistor
+# run of the whole modulator with a sine input; without arguments this is
+# the bench that signoff sim runs
 
 package require math::linearalgebra
 package require math::fourier
@@ -11,6 +11,7 @@ source [file join $here spice.tcl]
 source [file join $here jobs.tcl]
 source [file join $here coefficients.tcl]
 source [file join $here params.tcl]
+source [file join $here model.tcl]
 
 namespace eval replay {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -26,12 +27,19 @@ namespace eval replay {
     # y's threshold spacing, 2/7 of full scale times g = 0.5
     variable lsb [expr {1.0 / 7}]
 
-    variable design {a1 0.5 b1 0.5065 r 0.0129 c2 1.0 k 2.0 leak1 0.0 leak2 0.0 offset1 0.0 offset2 0.0}
     variable corners {typical slow fast}
     variable config corners/replay.toml
     variable runs [file join build signoff]
     variable document [file join doc replay.rst]
     variable names {a1 b1 r c2 k leak1 leak2 offset1 offset2}
+
+    # the model's parameters that its decks measure; the clock's phase is
+    # the model's own and no noise is drawn in a one-step replay
+    variable unmeasured {phase_ns noise_uv_rms}
+
+    # cycles ahead of the first scored step that only carry the model's
+    # hidden state (ota2's unsettled part of y), which starts at zero
+    variable lead 8
 }
 
 proc replay::tone {} {
@@ -89,82 +97,192 @@ proc replay::parse {text} {
     return $records
 }
 
-# cycles first..last in full scale, every one present: u sampled in p1 of
-# the cycle, x1 and y at the end of its p2, v the level decided there
-proc replay::series {records first last full_scale} {
-    if {$last - $first < 1} {
-        error "a record of cycles $first to $last holds no step"
-    }
-    set result [dict create u {} x1 {} y {} v {} code {}]
-    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+# the dac units that rtl/lofas_dwa.sv selects in p2 of each cycle up to last,
+# from the recorded codes: reset ends in cycle 2, the pointer first moves on
+# ck1's rise in cycle 3, by the count that ck1's fall took a cycle before,
+# and bit 0 of its sum is inverted once every 64 moves
+proc replay::selections {records last} {
+    set result [dict create]
+    set pointer 0
+    set codes [dict create]
+    for {set cycle 1} {$cycle <= $last} {incr cycle} {
         if {![dict exists $records $cycle]} {
             error "no record for cycle $cycle"
         }
+        dict set codes $cycle [lindex [dict get $records $cycle] 3]
+    }
+    for {set cycle 2} {$cycle <= $last} {incr cycle} {
+        if {$cycle >= 3} {
+            set count [expr {$cycle >= 4 ? [dict get $codes [expr {$cycle - 2}]] : 0}]
+            set sum [expr {$pointer + $count}]
+            set pointer [expr {($sum & 7) + ($sum >> 3)}]
+            if {($cycle - 3) % 64 == 63} {
+                set pointer [expr {$pointer ^ 1}]
+            }
+        }
+        set start [expr {$pointer == 7 ? 0 : $pointer}]
+        set code [dict get $codes [expr {$cycle - 1}]]
+        set units {}
+        for {set j 0} {$j < 7} {incr j} {
+            lappend units [expr {($j - $start + 7) % 7 < $code}]
+        }
+        dict set result $cycle $units
+    }
+    return $result
+}
+
+# cycles first..last in full scale, with up to lead cycles ahead of them,
+# every one present from the first cycle on: u sampled in p1 of the cycle,
+# x1 and y at the end of its p2, v the level decided there, sel the units
+# that its p2 drove
+proc replay::series {records first last full_scale} {
+    variable lead
+    if {$last - $first < 1} {
+        error "a record of cycles $first to $last holds no step"
+    }
+    if {$first < 2} {
+        error "a replay starts after the first cycle, not at cycle $first"
+    }
+    set from [expr {max(2, $first - $lead)}]
+    set selected [selections $records $last]
+    set result [dict create lead [expr {$first - $from}] u {} x1 {} y {} v {} code {} sel {}]
+    for {set cycle $from} {$cycle <= $last} {incr cycle} {
         lassign [dict get $records $cycle] u x1 y code
         dict lappend result u [expr {$u / $full_scale}]
         dict lappend result x1 [expr {$x1 / $full_scale}]
         dict lappend result y [expr {$y / $full_scale}]
         dict lappend result v [expr {(2.0 * $code - 7) / 7.0}]
         dict lappend result code $code
+        dict lappend result sel [dict get $selected $cycle]
     }
     return $result
 }
 
-# the model's coefficients in the form that the replay uses:
-#   x1[n+1] = (1 - leak1) x1[n] + b1 u[n] - a1 v[n] - r y[n] + offset1
-#   y[n+1]  = (1 - leak2) y[n] + c2 x1[n] + k (x1[n+1] - x1[n]) + offset2
-# the design values without measured, else from the model's parameter dict
-# (names of scripts/model.tcl): capacitors, each ota's dc gain, and cr's
-# sample of y in p1, after c2 has taken its share of x1 through ck.
-# Incomplete settling and ota1's phase-1 node are not carried over
+# the model's constants as rtl/model computes them, from its parameter dict
+# (names of scripts/model.tcl), and the sampler's delay, which the model
+# needs no term for: a fixed delay of the input changes none of its
+# figures. Without parameters, the model's ideal values and no delay
 proc replay::model_coefficients {{measured {}}} {
-    variable design
-    if {[dict size $measured] == 0} {
-        return $design
-    }
-    foreach name {cs_ff cf1_ff cr_ff c2_ff cf2_ff ck_ff cx1_ff c2_bottom_ff ota1_gain ota1_beta ota2_gain ota2_beta} {
-        if {![dict exists $measured $name] || ![is_number [dict get $measured $name]]} {
-            error "the model's parameters lack a number for $name"
-        }
-    }
-    set units 0.0
-    for {set j 0} {$j < 7} {incr j} {
-        foreach side {p n} {
-            set name unit_$side${j}_ff
+    variable unmeasured
+    variable period
+    set delay 0.0
+    if {[dict size $measured] > 0} {
+        foreach name [concat [dict keys $model::ideal] sampler_delay_ns] {
+            if {$name in $unmeasured} {
+                continue
+            }
             if {![dict exists $measured $name] || ![is_number [dict get $measured $name]]} {
                 error "the model's parameters lack a number for $name"
             }
-            set units [expr {$units + [dict get $measured $name]}]
         }
+        set delay [dict get $measured sampler_delay_ns]
     }
-    dict with measured {}
-    set share [expr {$cx1_ff / ($cx1_ff + $c2_ff + $c2_bottom_ff)}]
-    set k [expr {$ck_ff / $cf2_ff}]
-    set r [expr {$cr_ff / $cf1_ff}]
-    set d1 [expr {1.0 + 1.0 / ($ota1_beta * $ota1_gain)}]
-    set d2 [expr {1.0 + 1.0 / ($ota2_beta * $ota2_gain)}]
-    set x1_gain [expr {((1.0 + 1.0 / $ota1_gain) + $r * $k * (1.0 - $share)) / $d1}]
-    set y_gain [expr {(1.0 + 1.0 / $ota2_gain) / $d2}]
+    set values [model::complete $measured]
+    dict with values {}
+
+    set phase [expr {$phase_ns * 1e-9}]
+    set two_pi [expr {2 * acos(-1)}]
+    set weights {}
+    for {set j 0} {$j < 7} {incr j} {
+        lappend weights [expr {([set unit_p${j}_ff] + [set unit_n${j}_ff]) / (2.0 * $cf1_ff)}]
+    }
+    set others [expr {1.0 / $ota1_beta - 1.0}]
+    set ota1_p1 [expr {exp(-$two_pi * $ota1_xover_p1_mhz * 1e6 * $phase)}]
     return [dict create \
-        a1 [expr {$units / (2.0 * $cf1_ff) / $d1}] \
-        b1 [expr {$cs_ff / $cf1_ff / $d1}] \
-        r [expr {$r / $d1}] \
-        c2 [expr {($c2_ff / $cf2_ff * $share - $k * (1.0 - $share) / $ota2_gain) / $d2}] \
-        k [expr {$k / $d2}] \
-        leak1 [expr {1.0 - $x1_gain}] \
-        leak2 [expr {1.0 - $y_gain}] \
+        c3 $sampler_c3 delay [expr {$delay * 1e-9 / $period}] weights $weights \
+        b1 [expr {$cs_ff / $cf1_ff}] r [expr {$cr_ff / $cf1_ff}] cf1_hold $cf1_hold_gain \
+        ota1_gain $ota1_gain ota1_beta $ota1_beta others $others \
+        node_gain [expr {$cf1_ff * (1.0 / ($cp_ff * $ota1_gain) + $ota1_p1 / ($others * $cf1_ff + $cp_ff))}] \
+        ota1_p2 [expr {exp(-$two_pi * $ota1_xover_p2_mhz * 1e6 * $phase)}] \
+        k [expr {$ck_ff / $cf2_ff}] c2 [expr {$c2_ff / $cf2_ff}] \
+        share [expr {$x1_hold_gain * $cx1_ff / ($cx1_ff + $c2_ff + $c2_bottom_ff)}] \
+        kept [expr {1.0 + (1.0 / $ota2_beta - $c2_ff / $cf2_ff) / $ota2_gain}] \
+        ota2_gain $ota2_gain ota2_beta $ota2_beta \
+        ota2_p1 [expr {exp(-$two_pi * $ota2_xover_p1_mhz * 1e6 * $phase)}] \
+        ota2_p2 [expr {exp(-$two_pi * $ota2_xover_p2_mhz * 1e6 * $phase)}]]
+}
+
+# the dac's charge into cf1 for the units sel drives high
+proc replay::dac {model sel} {
+    set sum 0.0
+    foreach weight [dict get $model weights] unit $sel {
+        set sum [expr {$sum + ($unit ? $weight : -$weight)}]
+    }
+    return $sum
+}
+
+# one cycle of rtl/model/lofas_model_int1.sv and lofas_model_int2.sv from a
+# state {x1 y residual previous}: x1 and y as the quantizer reads them at
+# the end of p2, ota2's unsettled part of y, and the dac of that p2. The
+# input is the sampler's, a delay before the record's instant, between the
+# record's inputs of this cycle and the one before
+proc replay::advance {model state u u_before dac} {
+    dict with model {}
+    set x1 [dict get $state x1]
+    set residual [dict get $state residual]
+    set u [expr {$u - $delay * ($u - $u_before)}]
+    set u [expr {$u + $c3 * $u * $u * $u}]
+
+    # p1: c2 takes its share of x1, ck carries the drop to y, cr samples y
+    set y_settled [expr {[dict get $state y] + $residual}]
+    set x1_held [expr {$x1 * $share}]
+    set step_p1 [expr {$k * ($x1_held - $x1)}]
+    set y_p1 [expr {$y_settled + $step_p1}]
+    set residual_p1 [expr {($residual + $step_p1) * $ota2_p1}]
+    set y_cr [expr {$y_p1 - $residual_p1}]
+
+    # first integrator with its phase-1 node on cs
+    set node_p1 [expr {($b1 * $u - [dict get $state previous]) * $node_gain}]
+    set x1_settled [expr {($x1 * (1.0 + 1.0 / $ota1_gain) * $cf1_hold + $b1 * $u - $dac - $r * $y_cr - $others * $node_p1)
+        / (1.0 + 1.0 / ($ota1_beta * $ota1_gain))}]
+    set x1_next [expr {$x1 + (1.0 - $ota1_p2) * ($x1_settled - $x1)}]
+
+    # p2: c2 into cf2, ck carries x1's step
+    set y_next [expr {($y_p1 * $kept + $c2 * $x1_held + $k * ($x1_next - $x1_held))
+        / (1.0 + 1.0 / ($ota2_beta * $ota2_gain))}]
+    set residual_next [expr {($residual_p1 + $y_next - $y_p1) * $ota2_p2}]
+    return [dict create x1 $x1_next y [expr {$y_next - $residual_next}] residual $residual_next previous $dac]
+}
+
+proc replay::step {model state u u_before sel} {
+    return [advance $model $state $u $u_before [dac $model $sel]]
+}
+
+# the model reduced to the linear form that the fit takes, by its response
+# to each input alone, with the units at their mean and no cubic term
+proc replay::linearize {model} {
+    dict set model c3 0.0
+    set weights [dict get $model weights]
+    set a1 [expr {[tcl::mathop::+ {*}$weights]}]
+    set rest {x1 0.0 y 0.0 residual 0.0 previous 0.0}
+    set response {}
+    foreach {name x1 y u dac} [list x1 1.0 0.0 0.0 0.0 y 0.0 1.0 0.0 0.0 u 0.0 0.0 1.0 0.0 dac 0.0 0.0 0.0 1.0] {
+        set state [dict merge $rest [list x1 $x1 y $y]]
+        dict set response $name [advance $model $state $u $u $dac]
+    }
+    foreach name {x1 y u dac} {
+        set dx($name) [dict get $response $name x1]
+        set dy($name) [dict get $response $name y]
+    }
+    set k [expr {$dy(u) / $dx(u)}]
+    return [dict create \
+        a1 [expr {-$dx(dac) * $a1}] b1 $dx(u) r [expr {-$dx(y)}] leak1 [expr {1.0 - $dx(x1)}] \
+        k $k c2 [expr {$dy(x1) - $k * ($dx(x1) - 1.0)}] leak2 [expr {1.0 - ($dy(y) - $k * $dx(y))}] \
         offset1 0.0 offset2 0.0]
 }
 
-# one step of the model from the transistor's state, as {x1[n+1] y[n+1]};
-# y's step takes the model's own x1[n+1]
-proc replay::step {coefficients x1 y u v} {
+# one step of the linear form from the transistor's state, as
+# {x1[n+1] y[n+1]}; y's step takes the form's own x1[n+1]
+#   x1[n+1] = (1 - leak1) x1[n] + b1 u[n] - a1 v[n] - r y[n] + offset1
+#   y[n+1]  = (1 - leak2) y[n] + c2 x1[n] + k (x1[n+1] - x1[n]) + offset2
+proc replay::linear_step {coefficients x1 y u v} {
     dict with coefficients {}
     set x1_next [expr {(1.0 - $leak1) * $x1 + $b1 * $u - $a1 * $v - $r * $y + $offset1}]
     set y_next [expr {(1.0 - $leak2) * $y + $c2 * $x1 + $k * ($x1_next - $x1) + $offset2}]
     return [list $x1_next $y_next]
 }
 
+# the number of cycles, and the first step that counts
 proc replay::check_series {series} {
     set count [llength [dict get $series u]]
     foreach name {x1 y v} {
@@ -172,45 +290,80 @@ proc replay::check_series {series} {
             error "the record's $name holds [llength [dict get $series $name]] values, not $count"
         }
     }
-    if {$count < 2} {
-        error "a record of $count cycles holds no step"
+    set lead [expr {[dict exists $series lead] ? [dict get $series lead] : 0}]
+    if {$count - $lead < 2} {
+        error "a record of [expr {$count - $lead}] cycles holds no step"
     }
-    return $count
+    return [list $count [expr {$lead + 1}]]
 }
 
-# rms and largest one-step error of x1 and y, in full scale. Step n runs from
-# the end of cycle n - 1 to the end of cycle n, with cycle n's input and the
-# level decided at the end of cycle n - 1
-proc replay::errors {coefficients series} {
-    set count [check_series $series]
+# rms and largest of the errors, each a list {x1 y}, in full scale
+proc replay::summarize {errors} {
     foreach name {x1 y} {
         set sum($name) 0.0
         set max($name) 0.0
     }
-    for {set n 1} {$n < $count} {incr n} {
-        set m [expr {$n - 1}]
-        lassign [step $coefficients [lindex [dict get $series x1] $m] [lindex [dict get $series y] $m] \
-            [lindex [dict get $series u] $n] [lindex [dict get $series v] $m]] x1_next y_next
-        foreach name {x1 y} predicted [list $x1_next $y_next] {
-            set error [expr {abs($predicted - [lindex [dict get $series $name] $n])}]
+    foreach pair $errors {
+        foreach name {x1 y} error $pair {
             set sum($name) [expr {$sum($name) + $error * $error}]
-            set max($name) [expr {max($max($name), $error)}]
+            set max($name) [expr {max($max($name), abs($error))}]
         }
     }
-    set steps [expr {$count - 1}]
+    set steps [llength $errors]
     return [dict create steps $steps x1_rms [expr {sqrt($sum(x1) / $steps)}] x1_max $max(x1) \
         y_rms [expr {sqrt($sum(y) / $steps)}] y_max $max(y)]
+}
+
+# one-step errors of the linear form. Step n runs from the end of cycle n - 1
+# to the end of cycle n, with cycle n's input and the level decided at the
+# end of cycle n - 1
+proc replay::errors {coefficients series} {
+    lassign [check_series $series] count start
+    set errors {}
+    for {set n $start} {$n < $count} {incr n} {
+        set m [expr {$n - 1}]
+        lassign [linear_step $coefficients [lindex [dict get $series x1] $m] [lindex [dict get $series y] $m] \
+            [lindex [dict get $series u] $n] [lindex [dict get $series v] $m]] x1_next y_next
+        lappend errors [list [expr {$x1_next - [lindex [dict get $series x1] $n]}] \
+            [expr {$y_next - [lindex [dict get $series y] $n]}]]
+    }
+    return [summarize $errors]
+}
+
+# one-step errors of the model's own equations, each step from the
+# transistor's x1 and y; ota2's unsettled part of y and the previous dac are
+# the model's own, carried from step to step as the model carries them
+proc replay::model_errors {model series} {
+    lassign [check_series $series] count start
+    if {[llength [dict get $series sel]] != $count} {
+        error "the record's sel holds [llength [dict get $series sel]] values, not $count"
+    }
+    set residual 0.0
+    set errors {}
+    for {set n 1} {$n < $count} {incr n} {
+        set m [expr {$n - 1}]
+        set state [dict create x1 [lindex [dict get $series x1] $m] y [lindex [dict get $series y] $m] \
+            residual $residual previous [dac $model [lindex [dict get $series sel] $m]]]
+        set next [step $model $state [lindex [dict get $series u] $n] [lindex [dict get $series u] $m] \
+            [lindex [dict get $series sel] $n]]
+        set residual [dict get $next residual]
+        if {$n >= $start} {
+            lappend errors [list [expr {[dict get $next x1] - [lindex [dict get $series x1] $n]}] \
+                [expr {[dict get $next y] - [lindex [dict get $series y] $n]}]]
+        }
+    }
+    return [summarize $errors]
 }
 
 # least squares of both equations on the record, with a leak and an offset
 # each; y's equation takes the transistor's own x1[n+1]
 proc replay::fit {series} {
-    set count [check_series $series]
+    lassign [check_series $series] count start
     set first {}
     set first_target {}
     set second {}
     set second_target {}
-    for {set n 1} {$n < $count} {incr n} {
+    for {set n $start} {$n < $count} {incr n} {
         set m [expr {$n - 1}]
         set x1 [lindex [dict get $series x1] $m]
         set y [lindex [dict get $series y] $m]
@@ -275,6 +428,62 @@ proc replay::sndr {levels signal last} {
     return [expr {10.0 * log10($tone / $noise)}]
 }
 
+# the record's window: cycles after settle, at most record of them
+proc replay::window {cycles settle} {
+    variable record
+    set first [expr {$settle + 1}]
+    set last [expr {min($cycles, $settle + $record)}]
+    if {$last - $first < 9} {
+        error "$cycles cycles after $settle to settle leave too short a record"
+    }
+    return [list $first $last]
+}
+
+# every figure of the replay: the model's and the fitted form's one-step
+# errors in LSB, both sets of coefficients, the peaks and the coarse sndr
+proc replay::score {records first last full_scale measured} {
+    variable lsb
+    variable record
+    variable tone_periods
+    variable band
+    variable period
+    variable names
+    set series [series $records $first $last $full_scale]
+    set model [model_coefficients $measured]
+    set fitted [fit $series]
+    set result [dict create cycles_recorded [expr {$last - $first + 1}]]
+    foreach {source errors} [list model [model_errors $model $series] fit [errors $fitted $series]] {
+        dict set result steps [dict get $errors steps]
+        foreach name {y x1} {
+            foreach kind {rms max} {
+                dict set result ${name}_error_${kind}_lsb_$source [expr {[dict get $errors ${name}_$kind] / $lsb}]
+            }
+        }
+    }
+    set linear [linearize $model]
+    foreach name $names {
+        dict set result ${name}_model [dict get $linear $name]
+        dict set result ${name}_fit [dict get $fitted $name]
+    }
+    dict set result x1_fit_rms_lsb [expr {[dict get $fitted x1_rms] / $lsb}]
+    dict set result y_fit_rms_lsb [expr {[dict get $fitted y_rms] / $lsb}]
+    set lead [dict get $series lead]
+    foreach name {x1 y} {
+        set peak 0.0
+        foreach value [lrange [dict get $series $name] $lead end] {
+            set peak [expr {max($peak, abs($value))}]
+        }
+        dict set result ${name}_peak_fs $peak
+    }
+
+    # coarse: with 512 samples the start phase alone moves it by several dB
+    if {$last - $first + 1 == $record} {
+        dict set result sndr_coarse_db [sndr [lrange [dict get $series v] $lead end] $tone_periods \
+            [expr {int(floor($band * $record * $period + 1e-9))}]]
+    }
+    return $result
+}
+
 # cpu seconds of the children this process has waited for
 proc replay::child_cpu {} {
     set channel [open /proc/self/stat r]
@@ -289,24 +498,50 @@ proc replay::figure {name value {format %.4f}} {
     puts "$name = [format $format $value]"
 }
 
-# the bench: one transistor run at the corner, its record replayed and fitted
+# the model's parameters as "param NAME = VALUE" lines, which are no figures
+# of the bench, and back
+proc replay::print_params {measured} {
+    dict for {name value} $measured {
+        puts "param $name = $value"
+    }
+}
+
+proc replay::read_params {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^param (\w+) = (\S+)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {![is_number $value]} {
+            error "parameter $name is not a number: $value"
+        }
+        if {[dict exists $result $name]} {
+            error "parameter $name appears twice"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# the bench: one transistor run at the corner, replayed on the model's own
+# parameters there and fitted; with rescore set, the parameters alone
 proc replay::bench {} {
     global env
     variable root
     variable parents
     variable cycles
     variable settle
-    variable record
     variable amplitude
-    variable band
-    variable period
-    variable lsb
-    variable tone_periods
-    variable names
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VREFP SIGNOFF_VREFN} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
+    }
+    if {[info exists env(SIGNOFF_RESCORE)]} {
+        set before [child_cpu]
+        print_params [params::all]
+        figure params_cpu_s [expr {[child_cpu] - $before}] %.1f
+        return
     }
     if {[info exists env(SIGNOFF_CYCLES)]} {
         set cycles [count $env(SIGNOFF_CYCLES) cycles]
@@ -314,11 +549,7 @@ proc replay::bench {} {
     if {[info exists env(SIGNOFF_SETTLE)]} {
         set settle [count $env(SIGNOFF_SETTLE) settle]
     }
-    set first [expr {$settle + 1}]
-    set last [expr {min($cycles, $settle + $record)}]
-    if {$last - $first < 9} {
-        error "$cycles cycles after $settle to settle leave too short a record"
-    }
+    lassign [window $cycles $settle] first last
     set cosim [file join $root build cosim lofas_dwa_cosim.so]
     if {![file exists $cosim]} {
         error "$cosim is missing (make cosim)"
@@ -336,39 +567,19 @@ proc replay::bench {} {
     if {[dict size $records] != $cycles} {
         error "the run recorded [dict size $records] cycles, not $cycles"
     }
-    set series [series $records $first $last $full_scale]
-    # the model's own parameters at this corner, from its decks
-    set model [model_coefficients [params::all]]
-    puts "model: the parameters that the model's decks measured at this corner"
-    set errors [errors $model $series]
-    set fitted [fit $series]
-
-    figure cycles_recorded [expr {$last - $first + 1}] %d
-    figure steps [dict get $errors steps] %d
-    foreach name {y x1} {
-        figure ${name}_error_rms_lsb [expr {[dict get $errors ${name}_rms] / $lsb}]
-        figure ${name}_error_max_lsb [expr {[dict get $errors ${name}_max] / $lsb}]
-    }
-    foreach name {x1 y} {
-        set peak 0.0
-        foreach value [dict get $series $name] {
-            set peak [expr {max($peak, abs($value))}]
+    set measured [params::all]
+    print_params $measured
+    set scored [score $records $first $last $full_scale $measured]
+    dict for {name value} $scored {
+        if {$name in {cycles_recorded steps}} {
+            figure $name $value %d
+        } elseif {[regexp {_(model|fit)$} $name] && ![string match *_lsb_* $name]} {
+            figure $name $value %.5f
+        } elseif {$name eq "sndr_coarse_db"} {
+            figure $name $value %.2f
+        } else {
+            figure $name $value
         }
-        figure ${name}_peak_fs $peak
-    }
-    foreach name $names {
-        figure ${name}_model [dict get $model $name] %.5f
-        figure ${name}_fit [dict get $fitted $name] %.5f
-    }
-    figure x1_fit_rms_lsb [expr {[dict get $fitted x1_rms] / $lsb}]
-    figure y_fit_rms_lsb [expr {[dict get $fitted y_rms] / $lsb}]
-
-    # coarse: with 512 samples the start phase alone moves it by several dB
-    if {$last - $first + 1 == $record} {
-        set bin $tone_periods
-        figure sndr_coarse_db [sndr [dict get $series v] $bin [expr {int(floor($band * $record * $period + 1e-9))}]] %.2f
-    } else {
-        puts "sndr_coarse_db is left out: a record of [expr {$last - $first + 1}] cycles, not $record"
     }
     figure cpu_s $cpu %.1f
     figure cpu_s_per_cycle [expr {$cpu / $cycles}] %.2f
@@ -385,28 +596,63 @@ proc replay::commit {} {
     return $commit
 }
 
-proc replay::out_dir {corner} {
+# circuit files that differ between a commit and the work tree: the cells,
+# and the scripts that draw the leaves simulated in their place
+proc replay::cells_changed {commit} {
+    variable root
+    return [split [string trim [exec git -C $root diff --name-only $commit -- cells layout]] \n]
+}
+
+# a corner's folders: the transistor record, and a later run of the
+# model's parameter decks alone
+proc replay::out_dir {corner {kind record}} {
     variable root
     variable runs
+    if {$kind eq "params"} {
+        return [file join $root $runs replay_params_$corner]
+    }
     return [file join $root $runs replay_$corner]
 }
 
-# one corner: signoff sim into its own folder, its output and status beside it
-proc replay::job {corner ats} {
+proc replay::read_status {path} {
+    set channel [open $path r]
+    set status [read $channel]
+    close $channel
+    return $status
+}
+
+proc replay::write_status {path status} {
+    set channel [open $path w]
+    puts $channel $status
+    close $channel
+}
+
+# one corner: signoff sim into its own folder, its output and status beside
+# it. A parameter run names the record's commit and the circuit files that
+# differ from it
+proc replay::job {kind corner ats} {
     variable root
     variable config
     cd $root
-    set out [out_dir $corner]
+    set out [out_dir $corner $kind]
     set relative [string map [list $root/ ""] $out]
-    set command [list signoff sim $config replay --corner $corner -j 1 --out $relative]
+    set command [list signoff sim $config replay --corner $corner]
+    if {$kind eq "params"} {
+        lappend command --at rescore=1
+    }
     foreach at $ats {
         lappend command --at $at
     }
+    lappend command -j 1 --out $relative
     set status [dict create corner $corner command [join $command] commit [commit] \
         started [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]]
-    set channel [open $out.run w]
-    puts $channel $status
-    close $channel
+    if {$kind eq "params"} {
+        set record [read_status [out_dir $corner].run]
+        set record_commit [lindex [dict get $record commit] 0]
+        dict set status record_commit $record_commit
+        dict set status cells_changed [cells_changed $record_commit]
+    }
+    write_status $out.run $status
 
     set code [catch {exec {*}$command > $out.log 2>@1} message options]
     if {$code} {
@@ -416,12 +662,10 @@ proc replay::job {corner ats} {
     }
     dict set status exit $exit
     dict set status finished [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]
-    set channel [open $out.run w]
-    puts $channel $status
-    close $channel
+    write_status $out.run $status
 }
 
-proc replay::run {arguments} {
+proc replay::run {kind arguments} {
     set ats {}
     set corners {}
     while {[llength $arguments] > 0} {
@@ -434,11 +678,18 @@ proc replay::run {arguments} {
         }
     }
     if {[llength $corners] == 0} {
-        error "usage: tclsh scripts/replay.tcl run \[--at NAME=VALUE\]... CORNER..."
+        error "usage: tclsh scripts/replay.tcl $kind \[--at NAME=VALUE\]... CORNER..."
+    }
+    if {$kind eq "params"} {
+        foreach corner $corners {
+            if {[lindex [summary $corner] 0] ne "ok"} {
+                error "$corner has no transistor record to rescore: [lindex [summary $corner] 0]"
+            }
+        }
     }
     set running {}
     foreach corner $corners {
-        lappend running [exec [info nameofexecutable] [file normalize [info script]] job $corner {*}$ats \
+        lappend running [exec [info nameofexecutable] [file normalize [info script]] job $kind $corner {*}$ats \
             > /dev/null 2>@1 &]
     }
     foreach pid $running {
@@ -448,7 +699,7 @@ proc replay::run {arguments} {
     }
     set failed 0
     foreach corner $corners {
-        set state [lindex [summary $corner] 0]
+        set state [lindex [summary $corner $kind] 0]
         puts "$corner: $state"
         if {$state ne "ok"} {
             incr failed
@@ -458,10 +709,22 @@ proc replay::run {arguments} {
 }
 
 # the bench's own output of a corner's run, by signoff's folder for it
-proc replay::output {corner} {
-    set found [glob -nocomplain [file join [out_dir $corner] spec replay * command.log]]
+proc replay::output {corner {kind record}} {
+    set found [glob -nocomplain [file join [out_dir $corner $kind] spec replay * command.log]]
     if {[llength $found] != 1} {
-        error "[llength $found] bench logs under [out_dir $corner]"
+        error "[llength $found] bench logs under [out_dir $corner $kind]"
+    }
+    set channel [open [lindex $found 0] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the transistor record of a corner's run
+proc replay::record_log {corner} {
+    set found [glob -nocomplain [file join [out_dir $corner] spec replay * replay.log]]
+    if {[llength $found] != 1} {
+        error "[llength $found] transistor records under [out_dir $corner]"
     }
     set channel [open [lindex $found 0] r]
     set text [read $channel]
@@ -475,8 +738,8 @@ proc replay::figures {text} {
 }
 
 # the first line that signoff printed for a corner's run
-proc replay::signoff_line {corner} {
-    if {[catch {open [out_dir $corner].log r} channel]} {
+proc replay::signoff_line {corner {kind record}} {
+    if {[catch {open [out_dir $corner $kind].log r} channel]} {
         return ""
     }
     set text [read $channel]
@@ -485,24 +748,20 @@ proc replay::signoff_line {corner} {
 }
 
 # a corner's state as {STATE STATUS FIGURES}: ok, or a failure in words
-proc replay::summary {corner} {
-    variable names
-    variable record
-    set path [out_dir $corner].run
+proc replay::summary {corner {kind record}} {
+    set path [out_dir $corner $kind].run
     if {![file exists $path]} {
         return [list "not run" {} {}]
     }
-    set channel [open $path r]
-    set status [read $channel]
-    close $channel
+    set status [read_status $path]
     if {[catch {dict size $status}] || ![dict exists $status command] || ![dict exists $status started]} {
         return [list "failed: unreadable status file $path" {} {}]
     }
     if {![dict exists $status exit]} {
         return [list "did not finish (started [dict get $status started])" $status {}]
     }
-    if {[catch {output $corner} text]} {
-        set first [signoff_line $corner]
+    if {[catch {output $corner $kind} text]} {
+        set first [signoff_line $corner $kind]
         if {$first ne ""} {
             set text $first
         }
@@ -512,20 +771,17 @@ proc replay::summary {corner} {
         return [list "failed: $figures" $status {}]
     }
 
-    set required {cycles_recorded steps y_error_rms_lsb y_error_max_lsb x1_error_rms_lsb x1_error_max_lsb
-        x1_peak_fs y_peak_fs x1_fit_rms_lsb y_fit_rms_lsb cpu_s cpu_s_per_cycle}
-    foreach name $names {
-        lappend required ${name}_model ${name}_fit
-    }
-    if {[dict exists $figures cycles_recorded] && [dict get $figures cycles_recorded] == $record} {
-        lappend required sndr_coarse_db
+    if {$kind eq "params"} {
+        set required {params_cpu_s}
+    } else {
+        set required {cycles_recorded cpu_s cpu_s_per_cycle}
     }
     foreach name $required {
         if {![dict exists $figures $name]} {
             # the bench's own complaint, else signoff's first line
             set reason ""
             if {![regexp -line {^replay: .*$} $text reason]} {
-                set reason [signoff_line $corner]
+                set reason [signoff_line $corner $kind]
             }
             return [list "failed: no $name, $reason (exit [dict get $status exit])" $status $figures]
         }
@@ -536,61 +792,120 @@ proc replay::summary {corner} {
     return [list ok $status $figures]
 }
 
-proc replay::cell {figures name} {
+# the settle cycles of a record run, from its command's --at settle=N
+proc replay::run_settle {command} {
+    variable settle
+    if {[regexp {\-\-at settle=(\S+)} $command -> value]} {
+        return [count $value settle]
+    }
+    return $settle
+}
+
+# a corner's replay from its records: the figures with where the record and
+# the parameters came from, or a failure in words
+proc replay::rescore {corner} {
+    lassign [summary $corner] state status figures
+    if {$state ne "ok"} {
+        return [list $state $status {} {}]
+    }
+    if {[catch {
+        set records [parse [record_log $corner]]
+        lassign [window [dict size $records] [run_settle [dict get $status command]]] first last
+        if {$last - $first + 1 != [dict get $figures cycles_recorded]} {
+            error "the run recorded cycles $first to $last, not the [dict get $figures cycles_recorded] it names"
+        }
+        lassign [summary $corner params] params_state params_status
+        if {$params_state eq "ok"} {
+            set measured [read_params [output $corner params]]
+        } else {
+            set measured [read_params [output $corner]]
+            set params_status {}
+            if {[dict size $measured] == 0} {
+                error "no parameters: the parameter run is [string map {failed: failed} $params_state],\
+                    and the record's own run printed none"
+            }
+        }
+        set scored [score $records $first $last [dict get $measured full_scale_v] $measured]
+    } message]} {
+        return [list "failed: $message" $status {} {}]
+    }
+    return [list ok $status $params_status [dict merge $figures $scored]]
+}
+
+proc replay::cell {figures name {format %.4f}} {
     if {![dict exists $figures $name]} {
         return "missing"
     }
-    return [dict get $figures $name]
+    return [format $format [dict get $figures $name]]
 }
 
 proc replay::quote {text} {
     return "\"[string map {\" \"\"} $text]\""
 }
 
+proc replay::when {status} {
+    set when "started [dict get $status started]"
+    if {[dict exists $status finished]} {
+        append when ", finished [dict get $status finished]"
+    }
+    return $when
+}
+
 # the csv-table of one corner, or its failure
 proc replay::section {corner} {
     variable names
-    lassign [summary $corner] state status figures
+    lassign [rescore $corner] state status params_status figures
     set lines [list $corner [string repeat - [string length $corner]] ""]
     if {$status ne ""} {
-        set when "started [dict get $status started]"
-        if {[dict exists $status finished]} {
-            append when ", finished [dict get $status finished]"
-        }
-        lappend lines "Run on commit [dict get $status commit] by ``[dict get $status command]``, $when."
-        lappend lines ""
+        lappend lines "The transistor record was made on commit [dict get $status commit] by\
+            ``[dict get $status command]``, [when $status]."
     }
     if {$state eq "ok"} {
-        if {![regexp -line {^model: (.*)$} [output $corner] -> source]} {
-            set state "failed: the run does not say what the model's coefficients were"
+        if {$params_status eq ""} {
+            lappend lines "The model's parameters were measured in the same run."
         } else {
-            lappend lines "The model's coefficients are [string trim $source]." ""
+            lappend lines "The model's parameters were measured on commit [dict get $params_status commit] by\
+                ``[dict get $params_status command]``, [when $params_status]."
+            set changed [dict get $params_status cells_changed]
+            if {[llength $changed] == 0} {
+                lappend lines "No circuit file under cells or layout differs between the record's\
+                    commit and the parameters' run."
+            } elseif {[llength $changed] == 1} {
+                lappend lines "The circuit file that differs between the record's commit and the\
+                    parameters' run is [lindex $changed 0]."
+            } else {
+                lappend lines "The circuit files that differ between the record's commit and the\
+                    parameters' run are [join $changed {, }]."
+            }
         }
     }
+    lappend lines ""
     if {$state ne "ok"} {
         lappend lines ".. csv-table::" "   :header: \"Figure\", \"Value\"" ""
         lappend lines "   \"run\", [quote $state]" ""
         return [join $lines \n]
     }
-    lappend lines ".. csv-table::" "   :header: \"Figure\", \"Model\", \"Transistors\", \"Unit\"" ""
+    lappend lines ".. csv-table::" "   :header: \"Figure\", \"Model\", \"Fitted\", \"Unit\"" ""
+    foreach {name words} {y "y one-step error" x1 "x1 one-step error"} {
+        foreach {kind word} {rms rms max largest} {
+            lappend lines "   \"$words, $word\", [cell $figures ${name}_error_${kind}_lsb_model],\
+                [cell $figures ${name}_error_${kind}_lsb_fit], \"LSB\""
+        }
+    }
     foreach name $names {
         set unit [expr {[string match offset* $name] ? "FS" : ""}]
-        lappend lines "   \"$name\", [cell $figures ${name}_model], [cell $figures ${name}_fit], \"$unit\""
+        lappend lines "   \"$name\", [cell $figures ${name}_model %.5f], [cell $figures ${name}_fit %.5f], \"$unit\""
     }
-    lappend lines "   \"y one-step error, rms\", , [cell $figures y_error_rms_lsb], \"LSB\""
-    lappend lines "   \"y one-step error, largest\", , [cell $figures y_error_max_lsb], \"LSB\""
-    lappend lines "   \"x1 one-step error, rms\", , [cell $figures x1_error_rms_lsb], \"LSB\""
-    lappend lines "   \"x1 one-step error, largest\", , [cell $figures x1_error_max_lsb], \"LSB\""
-    lappend lines "   \"y fit residual, rms\", , [cell $figures y_fit_rms_lsb], \"LSB\""
-    lappend lines "   \"x1 fit residual, rms\", , [cell $figures x1_fit_rms_lsb], \"LSB\""
     lappend lines "   \"x1 and y peaks\", , \"[cell $figures x1_peak_fs] and [cell $figures y_peak_fs]\", \"FS\""
     if {[dict exists $figures sndr_coarse_db]} {
-        lappend lines "   \"SNDR of the record (coarse)\", , [dict get $figures sndr_coarse_db], \"dB\""
+        lappend lines "   \"SNDR of the record (coarse)\", , [cell $figures sndr_coarse_db %.2f], \"dB\""
     } else {
-        lappend lines "   \"SNDR of the record (coarse)\", , \"not computed: a record of [cell $figures cycles_recorded] cycles\", \"dB\""
+        lappend lines "   \"SNDR of the record (coarse)\", , \"not computed: a record of\
+            [cell $figures cycles_recorded %d] cycles\", \"dB\""
     }
-    lappend lines "   \"cycles recorded\", , [cell $figures cycles_recorded], \"\""
-    lappend lines "   \"CPU time\", , \"[cell $figures cpu_s] ([cell $figures cpu_s_per_cycle] a cycle)\", \"s\""
+    lappend lines "   \"cycles recorded\", , [cell $figures cycles_recorded %d], \"\""
+    lappend lines "   \"CPU time of the record\", , \"[cell $figures cpu_s %.1f]\
+        ([cell $figures cpu_s_per_cycle %.2f] a cycle)\", \"s\""
     lappend lines ""
     return [join $lines \n]
 }
@@ -607,20 +922,39 @@ proc replay::table {chosen} {
         "Replay of the model on the transistors" \
         "======================================" \
         "" \
-        "Generated by scripts/replay.tcl (``tclsh scripts/replay.tcl table``) from the runs of\
-            ``tclsh scripts/replay.tcl run``, which start one ``signoff sim corners/replay.toml replay``\
-            a corner. Each run is the whole modulator with a -3 dBFS sine of 117.1875 kHz (3 periods\
-            in 512 cycles) after 32 cycles to settle. From the transistors' x1 and y at the end of\
-            each p2, the input sampled in the next p1 and the code, the model's equations predict the\
-            next x1 and y, and the errors are in LSB of y's thresholds (85.7 mV differential, 1/7 of\
-            full scale). The fitted coefficients are least squares on the same record. The SNDR of a\
-            512-cycle record moves by several dB with the tone's start phase, so it is a coarse figure\
-            only." \
+        "Each record is a transistor run of the whole modulator with a -3 dBFS sine of 117.1875 kHz\
+            (3 periods in 512 cycles) after 32 cycles to settle, one ``signoff sim corners/replay.toml\
+            replay`` a corner (``tclsh scripts/replay.tcl run``). It holds the input at the instant\
+            ck1d starts to fall, x1 and y at the end of each p2 and the code decided there." \
+        "" \
+        "From the transistors' x1 and y at the end of a cycle, the model's update equations\
+            (rtl/model) predict x1 and y at the end of the next. They take the next cycle's input and\
+            the recorded codes, the fourteen units as the pointer logic selects them (its pointer\
+            replayed from the codes), both amplifiers' gain and settling terms, the first integrator's\
+            phase-1 node, what p2's switches leave on x1's hold capacitor and on cf1's floating plate,\
+            and the sampler's cubic term, with no noise. The input is taken the sampler's delay ahead\
+            of the record's instant, as the sampler deck measures it. The model itself has no such\
+            term, because a fixed delay of the input changes none of its figures. The second\
+            amplifier's unsettled part of y and the previous cycle's DAC are carried by the model from\
+            step to step, from 8 cycles ahead of the first step scored. The errors are in LSB of y's\
+            thresholds (85.7 mV differential, 1/7 of full scale), and the aim is a largest one-step\
+            error of y of 0.1 LSB at every corner." \
+        "" \
+        "The fitted column is the linear form fitted by least squares on the same record and\
+            replayed in the same way. The model's coefficients are its equations reduced to that\
+            form, with the units at their mean." \
+        "" \
+        "The model's parameters come from its own decks at the record's corner, run by the same\
+            bench with ``--at rescore=1`` (``tclsh scripts/replay.tcl params``, or ``make\
+            replay-table``), which makes no transistor record, or else in the record's own run.\
+            ``tclsh scripts/replay.tcl table`` makes this page again from the records. The SNDR of a\
+            512-cycle record moves by several dB with the tone's start phase, so it is a coarse\
+            figure only." \
         ""]
     set failed 0
     foreach corner $corners {
         lappend text [section $corner]
-        if {[lindex [summary $corner] 0] ne "ok"} {
+        if {[lindex [rescore $corner] 0] ne "ok"} {
             incr failed
         }
     }
@@ -637,10 +971,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- $mode {
             "" {replay::bench}
-            job {replay::job [lindex $argv 1] [lrange $argv 2 end]}
-            run {exit [expr {[replay::run [lrange $argv 1 end]] > 0}]}
+            job {replay::job [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]}
+            run {exit [expr {[replay::run record [lrange $argv 1 end]] > 0}]}
+            params {exit [expr {[replay::run params [lrange $argv 1 end]] > 0}]}
             table {exit [expr {[replay::table [lrange $argv 1 end]] > 0}]}
-            default {error "usage: tclsh scripts/replay.tcl \[run CORNER...|table \[CORNER...\]\]"}
+            default {error "usage: tclsh scripts/replay.tcl \[run CORNER...|params CORNER...|table \[CORNER...\]\]"}
         }
     } message]} {
         puts stderr "replay: $message"

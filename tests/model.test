@@ -16,8 +16,9 @@ proc codes_file {name codes} {
 
 test complete-ideal {nothing measured gives the design's values} {
     set values [model::complete {}]
-    list [dict size $values] [dict get $values cf1_ff] [dict get $values unit_p3_ff]
-} {42 2100 150}
+    list [dict size $values] [dict get $values cf1_ff] [dict get $values unit_p3_ff] \
+        [dict get $values x1_hold_gain] [dict get $values cf1_hold_gain]
+} {44 2100 150 1 1}
 
 test complete-measured {a measured value replaces the design's, extra figures are left out} {
     set values [model::complete {cs_ff 1075.2 trips_found 7}]
@@ -173,38 +174,59 @@ proc run_raw {params} {
     exec $executable +params=$params +codes=[file join $folder raw.codes] +cycles=96 +dc=0 2>@1
 }
 
+# the ideal parameters as model::write_params leaves them
+proc ideal_text {} {
+    global folder
+    set path [model::write_params [file join $folder ideal.params] {}]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 test model-params-ideal {the ideal parameter file runs} {
-    run_raw [file join $cases ideal.txt]
+    run_raw [params_file ideal.txt [ideal_text]]
     llength [model::read_codes [file join $folder raw.codes] 96]
 } 96
 
 test model-params-missing {a parameter file without a name fails} -body {
-    set handle [open [file join $cases ideal.txt]]
-    set text [string map {"cr_ff 27.09\n" ""} [read $handle]]
-    close $handle
-    run_raw [params_file missing.txt $text]
+    run_raw [params_file missing.txt [string map {"cr_ff 27.09\n" ""} [ideal_text]]]
 } -returnCodes error -match glob -result {*has no cr_ff*}
 
+test model-params-missing-hold {a parameter file without x1's hold gain fails} -body {
+    run_raw [params_file missing_hold.txt [string map {"x1_hold_gain 1\n" ""} [ideal_text]]]
+} -returnCodes error -match glob -result {*has no x1_hold_gain*}
+
 test model-params-garbled {a garbled value fails} -body {
-    set handle [open [file join $cases ideal.txt]]
-    set text [string map {"cr_ff 27.09" "cr_ff 27.0x9"} [read $handle]]
-    close $handle
-    run_raw [params_file garbled.txt $text]
+    run_raw [params_file garbled.txt [string map {"cr_ff 27.09" "cr_ff 27.0x9"} [ideal_text]]]
 } -returnCodes error -match glob -result {*is not a number*}
 
 test model-params-unknown {a name the model does not take fails} -body {
-    set handle [open [file join $cases ideal.txt]]
-    set text "[read $handle]a9_ff 1\n"
-    close $handle
-    run_raw [params_file unknown.txt $text]
+    run_raw [params_file unknown.txt "[ideal_text]a9_ff 1\n"]
 } -returnCodes error -match glob -result {*does not take*}
 
 test model-params-twice {a name given twice fails} -body {
-    set handle [open [file join $cases ideal.txt]]
-    set text "[read $handle]cr_ff 27\n"
-    close $handle
-    run_raw [params_file twice.txt $text]
+    run_raw [params_file twice.txt "[ideal_text]cr_ff 27\n"]
 } -returnCodes error -match glob -result {*names cr_ff twice*}
+
+test model-trace {a traced run writes every cycle's record, its codes the run's own} {
+    set trace [file join $folder run.trace]
+    set codes [model::run $executable $folder {} [list sine $full $frequency] 64 name traced trace $trace]
+    set handle [open $trace]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set traced {}
+    foreach line $lines {
+        lappend traced [lindex $line 5]
+    }
+    list [llength $lines] [lindex [lindex $lines 0] 0] [lindex [lindex $lines 0] 1] [expr {$traced eq $codes}]
+} {64 record 1 1}
+
+test model-hold {cf1's plate keeping 30% more of x1, or x1's hold half of it, costs 6 or 5 dB or more} {
+    set ideal [dict get [sndr {}] sndr_db]
+    list [expr {[dict get [sndr {cf1_hold_gain 1.3}] sndr_db] < $ideal - 6}] \
+        [expr {[dict get [sndr {x1_hold_gain 0.5}] sndr_db] < $ideal - 5}]
+} {1 1}
 
 removeDirectory model_build
 

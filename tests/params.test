@@ -22,6 +22,13 @@ proc caps_log {pairs} {
             dict set values $driven $held 0.0
         }
     }
+    foreach side {p n} {
+        dict set values dx1c2b$side self 0.0
+        foreach state {zero bias} {
+            dict set values gx1$side $state 0.0
+            dict set values px1c2b$side $state 0.0
+        }
+    }
     foreach {driven held value} $pairs {
         dict set values $driven $held $value
     }
@@ -41,6 +48,9 @@ proc design_pairs {} {
         dcrbp hcrtp 27.09 dcrbn hcrtn 27.09 dcpop hcpsp 2100 dcpon hcpsn 2100
         dc2bp hc2tp 266.67 dc2bn hc2tn 266.67 dc2bp self 296.67 dc2bn self 296.67
         dyp hs2p 200 dyn hs2n 200 dx1n hs2p 400 dx1p hs2n 400 dx1p self 800 dx1n self 800
+        dx1c2bp self 1096.67 dx1c2bn self 1096.67
+        gx1p zero 805 gx1p bias 805 gx1n zero 805 gx1n bias 805
+        px1c2bp zero 1100 px1c2bp bias 1100 px1c2bn zero 1100 px1c2bn bias 1100
     }
     for {set j 0} {$j < 7} {incr j} {
         lappend pairs dbp$j hs1p 150 dbn$j hs1n 150
@@ -51,8 +61,26 @@ proc design_pairs {} {
 test caps-design {the design's capacitors read back} {
     set result [params::capacitors [params::read_caps [caps_log [design_pairs]]]]
     list [dict get $result cs_ff] [dict get $result cf1_ff] [dict get $result ck_ff] \
-        [dict get $result cx1_ff] [dict get $result c2_bottom_ff] [dict get $result unit_n6_ff]
-} {1063.65 2100.0 400.0 800.0 30.0 150.0}
+        [dict get $result cx1_ff] [format %.2f [dict get $result c2_bottom_ff]] [dict get $result unit_n6_ff]
+} {1063.65 2100.0 400.0 800.0 30.00 150.0}
+
+test caps-bias {x1 and c2's bottom plate take the copies' change from zero to the operating point} {
+    set shifts {gx1p bias 795 gx1n bias 797 px1c2bp bias 1080 px1c2bn bias 1084}
+    set result [params::capacitors [params::read_caps [caps_log [concat [design_pairs] $shifts]]]]
+    list [format %.2f [dict get $result cx1_ff]] [format %.2f [dict get $result c2_bottom_ff]]
+} {791.00 21.00}
+
+test caps-bias-sign {a copy that reads less at zero than at bias moves the core the other way} {
+    set shifts {gx1p zero 795 gx1n zero 797 px1c2bp zero 1080 px1c2bn zero 1084}
+    set result [params::capacitors [params::read_caps [caps_log [concat [design_pairs] $shifts]]]]
+    list [format %.2f [dict get $result cx1_ff]] [format %.2f [dict get $result c2_bottom_ff]]
+} {809.00 39.00}
+
+test caps-bias-missing {a deck without a copy's reading at the operating point fails} -body {
+    set text [caps_log [design_pairs]]
+    regsub -line {^cap px1c2bn bias .*$} $text "" text
+    params::capacitors [params::read_caps $text]
+} -returnCodes error -result {no capacitance from px1c2bn to bias}
 
 test caps-crossed {what reaches the other side counts against a pair} {
     set result [params::capacitors [params::read_caps [caps_log [concat [design_pairs] {dcsbp hs1n 4 dcsbn hs1p 2}]]]]
@@ -94,6 +122,53 @@ test caps-short-line {a line of three words fails} -body {
 test caps-twice {a measurement given twice fails} -body {
     params::read_caps "cap dcsbp hs1p 1063\ncap dcsbp hs1p 1064\n"
 } -returnCodes error -result {capacitance dcsbp hs1p appears twice}
+
+test holds-read {both hold gains read back} {
+    set result [params::read_holds "hold x1 1.0137\nhold cf1 1.0239\n"]
+    list [dict get $result x1_hold_gain] [dict get $result cf1_hold_gain]
+} {1.0137 1.0239}
+
+test holds-missing {a log without cf1's hold gain fails} -body {
+    params::read_holds "hold x1 1.0137\n"
+} -returnCodes error -result {no hold gain of cf1}
+
+test holds-garbled {a garbled or doubled hold gain fails} {
+    list [catch {params::read_holds "hold x1 1.0x1\nhold cf1 1.02\n"}] \
+        [catch {params::read_holds "hold x1 1.01\nhold x1 1.01\nhold cf1 1.02\n"}] \
+        [catch {params::read_holds "hold x1\nhold cf1 1.02\n"}]
+} {1 1 1}
+
+test holds-range {a hold gain of 2, or of -1, fails} {
+    list [catch {params::read_holds "hold x1 2\nhold cf1 1.02\n"}] [catch {params::read_holds "hold x1 1\nhold cf1 -1\n"}]
+} {1 1}
+
+# the sampler deck's record, written apart from params::delay: one period
+# of 625 kHz, read every 50 ns from 274.5 ns, each sample the source's sine
+# a delay before p1d starts to fall, 0.8 ns before the reading
+proc sampler_record {delay_ns} {
+    set samples {}
+    for {set k 0} {$k < 32} {incr k} {
+        set t [expr {(273.7 + 50.0 * $k - $delay_ns) * 1e-9}]
+        lappend samples [expr {0.425 * sin(2 * acos(-1) * 625e3 * $t) + 0.001 * sin(6 * acos(-1) * 625e3 * $t)}]
+    }
+    return $samples
+}
+
+test delay-known {a sampler that lags by 0.85 ns reads 0.85 ns} {
+    format %.4f [params::delay [sampler_record 0.85]]
+} 0.8500
+
+test delay-sign {a sampler that leads by 0.3 ns reads -0.3 ns} {
+    format %.4f [params::delay [sampler_record -0.3]]
+} -0.3000
+
+test delay-flat {a record without a tone fails} -body {
+    params::delay [lrepeat 32 0.0]
+} -returnCodes error -result {the sampler's record holds no tone}
+
+test delay-length {a record of 16 samples is no period of the tone and fails} -body {
+    params::delay [lrange [sampler_record 0.85] 0 15]
+} -returnCodes error -result {a record of 16 samples is not one period of the tone}
 
 test trips-sample {a mismatch sample's trip points, each from its own search} {
     set result [params::read_trips [file join $cases trips_sample.txt]]

@@ -115,33 +115,97 @@ test largest {the largest error is found early or late} {
     set result
 } {1 1}
 
-test model {the model's design capacitors give the design coefficients} {
-    set measured {cs_ff 1063.65 cf1_ff 2100 cr_ff 27.09 cp_ff 2100 c2_ff 266.6667 cf2_ff 200
-        ck_ff 400 cx1_ff 800 c2_bottom_ff 0 ota1_gain 1e9 ota1_beta 0.45 ota2_gain 1e9 ota2_beta 0.4}
-    for {set j 0} {$j < 7} {incr j} {
-        dict set measured unit_p${j}_ff 150
-        dict set measured unit_n${j}_ff 150
-    }
-    set model [replay::model_coefficients $measured]
+# the model's ideal parameters with some measured in their place
+proc measured {values} {
+    return [dict merge [model::complete {}] {sampler_delay_ns 0} $values]
+}
+
+proc linear {values {names {a1 b1 r c2 k}}} {
+    set linear [replay::linearize [replay::model_coefficients [measured $values]]]
     set result {}
-    foreach name {a1 b1 r c2 k} {
-        lappend result [format %.4f [dict get $model $name]]
+    foreach name $names {
+        lappend result [format %.5f [dict get $linear $name]]
     }
-    # cr samples y after c2's share has moved it by -0.5 x1
-    lappend result [format %.5f [dict get $model leak1]] [format %.5f [dict get $model leak2]]
+    return $result
+}
 
-    # a gain of 1000 in the second integrator leaks y
-    dict set measured ota2_gain 1000
-    lappend result [format %.5f [dict get [replay::model_coefficients $measured] leak2]]
-} {0.5000 0.5065 0.0129 1.0000 2.0000 -0.00645 0.00000 0.00150}
+test model {the model's design capacitors give the design coefficients} {
+    linear {} {a1 b1 r c2 k leak1 leak2}
+} {0.50000 0.50650 0.01290 1.00000 2.00000 -0.00645 0.00000}
 
-test design {without parameters the model is the design} {
-    replay::model_coefficients
-} $design
+test leak {a gain of 1000 in the second integrator leaks only c2's share of y} {
+    # 1 - (1 + (1 / 0.4 - 1.3333) / 1000) / (1 + 1 / 400)
+    linear {ota2_gain 1000} leak2
+} 0.00133
 
-test incomplete {a parameter dict without one capacitor fails} -body {
-    replay::model_coefficients {cs_ff 1063.65 cf1_ff 2100}
-} -returnCodes error -match glob -result {*lack a number for cr_ff}
+test holds {x1's hold gain scales c2, cf1's floating plate scales x1's own step} {
+    list {*}[linear {x1_hold_gain 1.1} c2] {*}[linear {cf1_hold_gain 1.02} leak1] \
+        {*}[linear {x1_hold_gain 0.9} c2] {*}[linear {cf1_hold_gain 0.98} leak1]
+} {1.10000 -0.02645 0.90000 0.01355}
+
+test delay {the input a delay before the record's instant, in both directions} {
+    set result {}
+    foreach delay {10 -10} {
+        set model [replay::model_coefficients [measured [list sampler_delay_ns $delay]]]
+        set next [replay::advance $model {x1 0.0 y 0.0 residual 0.0 previous 0.0} 1.0 0.0 0.0]
+        lappend result [format %.4f [expr {[dict get $next x1] / 0.5065}]]
+    }
+    set result
+} {0.8000 1.2000}
+
+test design {without parameters the model is its ideal values and no delay} {
+    set model [replay::model_coefficients]
+    list [dict get $model delay] [format %.4f [dict get $model share]] [dict get $model c3]
+} {0.0 0.7500 0}
+
+test incomplete {a parameter dict without one of the model's numbers fails} -body {
+    replay::model_coefficients [dict remove [measured {}] cr_ff]
+} -returnCodes error -result {the model's parameters lack a number for cr_ff}
+
+test no-delay {a parameter dict without the sampler's delay fails} -body {
+    replay::model_coefficients [dict remove [measured {}] sampler_delay_ns]
+} -returnCodes error -result {the model's parameters lack a number for sampler_delay_ns}
+
+# records of a constant code: each cycle's units hold the previous code
+proc constant_records {code count} {
+    set records [dict create]
+    for {set cycle 1} {$cycle <= $count} {incr cycle} {
+        dict set records $cycle [list 0.0 0.0 0.0 $code]
+    }
+    return $records
+}
+
+proc first_unit {units} {
+    return [lsearch $units 1]
+}
+
+test selections-rotate {with one unit a cycle the pointer moves on by one, but once in 64 cycles} {
+    set selected [replay::selections [constant_records 1 200] 200]
+    set jumps {}
+    for {set cycle 5} {$cycle <= 200} {incr cycle} {
+        set step [expr {([first_unit [dict get $selected $cycle]] - [first_unit [dict get $selected [expr {$cycle - 1}]]] + 7) % 7}]
+        if {$step != 1} {
+            lappend jumps $cycle
+        }
+    }
+    list [dict get $selected 3] [dict get $selected 4] $jumps
+} {{1 0 0 0 0 0 0} {0 1 0 0 0 0 0} {66 130 194}}
+
+test selections-count {each cycle drives as many units as the previous code} {
+    set records [dict create]
+    set codes {3 4 0 7 5 2 6 1 4 3}
+    set cycle 0
+    foreach code $codes {
+        incr cycle
+        dict set records $cycle [list 0.0 0.0 0.0 $code]
+    }
+    set selected [replay::selections $records 10]
+    set counts {}
+    for {set cycle 2} {$cycle <= 10} {incr cycle} {
+        lappend counts [tcl::mathop::+ {*}[dict get $selected $cycle]]
+    }
+    set counts
+} {3 4 0 7 5 2 6 1 4}
 
 test parse {a typed log reads as cycles in volts} {
     set records [replay::parse [read_case short.log]]
@@ -170,12 +234,16 @@ test stale {a failed measurement fails the record, though its line repeats the l
 } -returnCodes error -match glob -result {a measurement failed: meas tran x1p find*}
 
 test missing {a record with a cycle missing, or none, fails} -body {
-    replay::series [replay::parse [read_case missing.log]] 1 4 0.6
+    replay::series [replay::parse [read_case missing.log]] 2 4 0.6
 } -returnCodes error -result {no record for cycle 3}
 
 test empty {an empty log fails} -body {
-    replay::series [replay::parse ""] 1 4 0.6
+    replay::series [replay::parse ""] 2 4 0.6
 } -returnCodes error -result {no record for cycle 1}
+
+test first-cycle {a replay from the first cycle, which has no level before it, fails} -body {
+    replay::series [replay::parse [read_case short.log]] 1 4 0.6
+} -returnCodes error -result {a replay starts after the first cycle, not at cycle 1}
 
 # white noise from a fixed seed, box-muller on park-miller
 proc noise {count sigma} {
@@ -219,6 +287,32 @@ test sndr_flat {a record without a tone fails} -body {
     replay::sndr [lrepeat 512 0.1] 3 16
 } -returnCodes error -result {no tone or no noise in the record}
 
+# the model itself, built once: its own record replays with no error, so the
+# replay's equations and pointer are the model's
+set folder [makeDirectory replay_model]
+set executable [model::build $folder]
+set slow_model [measured {
+    cs_ff 1075.2 cf1_ff 2107.2 cr_ff 27.13 cp_ff 2107.2 c2_ff 279.6 cf2_ff 196.8 ck_ff 401.1
+    cx1_ff 908.4 c2_bottom_ff 54.4 x1_hold_gain 1.014 cf1_hold_gain 1.024
+    ota1_gain 419.4 ota1_beta 0.4746 ota1_xover_p1_mhz 13 ota1_xover_p2_mhz 20
+    ota2_gain 291.4 ota2_beta 0.2278 ota2_xover_p1_mhz 15 ota2_xover_p2_mhz 12
+    sampler_c3 0.01 unit_p0_ff 153.0 unit_n3_ff 151.0 unit_p5_ff 152.5 offset3_mv 1.5
+}]
+set trace [file join $folder trace.log]
+model::run $executable $folder $slow_model [list sine 0.70795 [replay::tone]] 300 trace $trace
+
+test model-own {the model's own record replays to within 1e-9 of full scale} {
+    set series [replay::series [replay::parse [read_case $trace]] 33 300 0.6]
+    set errors [replay::model_errors [replay::model_coefficients $slow_model] $series]
+    list [dict get $errors steps] [expr {[dict get $errors x1_max] < 1e-9}] [expr {[dict get $errors y_max] < 1e-9}]
+} {267 1 1}
+
+test model-own-wrong {the same record replayed with a hold gain 2% off shows in x1} {
+    set series [replay::series [replay::parse [read_case $trace]] 33 300 0.6]
+    set model [replay::model_coefficients [dict replace $slow_model cf1_hold_gain 1.044]]
+    expr {[dict get [replay::model_errors $model $series] x1_max] / $replay::lsb > 0.001}
+} 1
+
 # runs typed as the job leaves them: typical finished, slow still running,
 # fast failed, ss_low_hot never started, ff_low_hot with a garbled figure
 set replay::runs [file join $cases runs]
@@ -233,19 +327,61 @@ test summary {each run's state is told apart} {
         $never $garbled
 } {ok {did not finish (started 2026-12-21 03:00:00)} 1 {not run} {failed: figure y_error_max_lsb is not a number: nan}}
 
-test table {the table names every failure and the commit of every run} {
+# a record run of the model's own trace and a later parameter run, laid out
+# as signoff and the jobs leave them
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc lay_out {runs corner measured params_state} {
+    global trace
+    set record [file join $runs replay_$corner spec replay $corner]
+    write [file join $runs replay_$corner.run] [list corner $corner \
+        command "signoff sim corners/replay.toml replay --corner $corner -j 1 --out build/signoff/replay_$corner" \
+        commit 2d714d8 started {2026-12-21 04:39:52} exit 0 finished {2026-12-21 05:48:35}]
+    write [file join $record command.log] "cycles_recorded = 268\ncpu_s = 3170.2\ncpu_s_per_cycle = 5.83"
+    write [file join $record replay.log] [read_case $trace]
+    if {$params_state eq "none"} {
+        return
+    }
+    set params [file join $runs replay_params_$corner spec replay ${corner}_rescore_1.0]
+    write [file join $runs replay_params_$corner.run] [list corner $corner \
+        command "signoff sim corners/replay.toml replay --corner $corner --at rescore=1 -j 1 --out build/signoff/replay_params_$corner" \
+        commit {3937469 with uncommitted changes} started {2026-12-22 09:00:00} record_commit 2d714d8 \
+        cells_changed $params_state exit 0 finished {2026-12-22 09:05:00}]
+    set lines {}
+    dict for {name value} $measured {
+        lappend lines "param $name = $value"
+    }
+    lappend lines "params_cpu_s = 250.0"
+    write [file join $params command.log] [join $lines \n]
+}
+
+test table {the table names the record's run and the parameters' run, and the model's own record reads no error} {
+    set runs [makeDirectory table_runs]
+    set replay::runs $runs
+    set replay::settle 32
+    lay_out $runs typical $slow_model {}
+    lay_out $runs slow $slow_model {cells/lofas_ota2.spice}
+    lay_out $runs fast $slow_model none
     close [file tempfile replay::document replay.rst]
     replay::table {typical slow fast ss_low_hot}
     set text [read_case $replay::document]
     file delete $replay::document
     list [string match ".. generated by scripts/replay.tcl*" $text] \
-        [regexp {"y one-step error, rms", , 0.1047, "LSB"} $text] \
-        [regexp {Run on commit 1249a27 by ``signoff sim corners/replay.toml replay --corner typical} $text] \
-        [regexp {"run", "did not finish} $text] \
-        [regexp {"run", "failed: no cycles_recorded, replay: ngspice} $text] \
-        [regexp {"run", "not run"} $text] \
-        [regexp {not computed: a record of 32 cycles} $text] \
-        [regexp {The model's coefficients are the design values.} $text]
+        [regexp {The transistor record was made on commit 2d714d8 by ``signoff sim corners/replay.toml replay --corner typical -j 1 --out build/signoff/replay_typical``, started 2026-12-21 04:39:52, finished 2026-12-21 05:48:35.} $text] \
+        [regexp {parameters were measured on commit 3937469 with uncommitted changes by ``signoff sim corners/replay.toml replay --corner typical --at rescore=1} $text] \
+        [regexp {No circuit file under cells or layout differs} $text] \
+        [regexp {differs between the record's commit and the parameters' run is cells/lofas_ota2.spice} $text] \
+        [regexp {"y one-step error, largest", 0.0000, } $text] \
+        [regexp {"run", "failed: no parameters} $text] \
+        [regexp {"run", "not run"} $text]
 } {1 1 1 1 1 1 1 1}
+
+removeDirectory replay_model
+removeDirectory table_runs
 
 cleanupTests

@@ -20,6 +20,8 @@ module lofas_model (
     input  real         ck,
     input  real         cx1,
     input  real         c2_bottom,
+    input  real         x1_hold,
+    input  real         cf1_hold,
     input  real         ota1_gain,
     input  real         ota1_beta,
     input  real         ota1_xover_p1,
@@ -55,7 +57,7 @@ module lofas_model (
 
     lofas_model_int1 int1 (
         .ck2(ck2), .u(u_sampled), .dac(dac), .y_cr(y_cr),
-        .cs(cs), .cf1(cf1), .cr(cr), .cp(cp),
+        .cs(cs), .cf1(cf1), .cr(cr), .cp(cp), .hold(cf1_hold),
         .gain(ota1_gain), .beta(ota1_beta), .xover_p1(ota1_xover_p1), .xover_p2(ota1_xover_p2),
         .phase_time(phase_time),
         .x1(x1), .x1_next(x1_next)
@@ -63,7 +65,7 @@ module lofas_model (
 
     lofas_model_int2 int2 (
         .ck1(ck1), .ck2(ck2), .x1(x1), .x1_next(x1_next),
-        .c2(c2), .cf2(cf2), .ck(ck), .cx1(cx1), .c2_bottom(c2_bottom),
+        .c2(c2), .cf2(cf2), .ck(ck), .cx1(cx1), .c2_bottom(c2_bottom), .hold(x1_hold),
         .gain(ota2_gain), .beta(ota2_beta), .xover_p1(ota2_xover_p1), .xover_p2(ota2_xover_p2),
         .phase_time(phase_time),
         .y_cr(y_cr), .y_latched(y_latched)

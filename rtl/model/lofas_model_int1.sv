@@ -1,6 +1,7 @@
 // first integrator with cds:
 //   x1[n+1] = x1[n] + b1 u[n] - a1 v[n] - r y[n]
-// with ota1's finite gain and one-pole settling in p1 (cp) and p2 (cf1)
+// with ota1's finite gain and one-pole settling in p1 (cp) and p2 (cf1), and
+// the charge that cf1's p2 switch leaves on its floating plate
 module lofas_model_int1 (
     input  logic ck2,
     input  real  u,
@@ -10,6 +11,7 @@ module lofas_model_int1 (
     input  real  cf1,
     input  real  cr,
     input  real  cp,
+    input  real  hold,
     input  real  gain,
     input  real  beta,
     input  real  xover_p1,
@@ -49,9 +51,10 @@ module lofas_model_int1 (
         jump = b1 * u - dac_previous;
         node_p1 = jump * cf1 * (1.0 / (cp * gain) + error_p1 / (others * cf1 + cp));
 
-        // p2: charge onto cf1. What has not settled at the end of p2 stays
-        // on the summing node and goes to cp in the next p1, so it is lost
-        x1_settled = (x1 * (1.0 + 1.0 / gain) + b1 * u - dac - r * y_cr - others * node_p1)
+        // p2: charge onto cf1, as its plate kept it through p1. What has not
+        // settled at the end of p2 stays on the summing node and goes to cp
+        // in the next p1, so it is lost
+        x1_settled = (x1 * (1.0 + 1.0 / gain) * hold + b1 * u - dac - r * y_cr - others * node_p1)
             / (1.0 + 1.0 / (beta * gain));
         x1_next = x1 + (1.0 - error_p2) * (x1_settled - x1);
     end

@@ -1,5 +1,5 @@
 // second integrator, ck feed-forward and c2 (with its bottom plate's
-// wiring) sharing x1 with cx1 in p1:
+// wiring) sharing x1 with cx1 in p1, after x1's switch has left its charge:
 //   y[n+1] = y[n] + c2 x1[n] + k (x1[n+1] - x1[n])
 // y is kept as settled charge; residual is what ota2 has not yet moved,
 // which the comparators and cr see and which completes in a later phase
@@ -13,6 +13,7 @@ module lofas_model_int2 (
     input  real  ck,
     input  real  cx1,
     input  real  c2_bottom,
+    input  real  hold,
     input  real  gain,
     input  real  beta,
     input  real  xover_p1,
@@ -24,6 +25,7 @@ module lofas_model_int2 (
 
     real k;
     real share;
+    real kept;
     real error_p1;
     real error_p2;
     real y;
@@ -47,16 +49,20 @@ module lofas_model_int2 (
     always_comb begin
         k = ck / cf2;
         share = cx1 / (cx1 + c2 + c2_bottom);
+
+        // of the charge that ota2's finite gain leaves on the summing node,
+        // only c2's share leaves it, when c2 turns to vcmi in p1
+        kept = 1.0 + (1.0 / beta - c2 / cf2) / gain;
         error_p1 = $exp(-6.283185307179586 * xover_p1 * phase_time);
         error_p2 = $exp(-6.283185307179586 * xover_p2 * phase_time);
 
         // p1: c2, reset in p2, takes its share of the held x1, and the
         // drop reaches y through ck
-        x1_held_next = x1 * share;
+        x1_held_next = x1 * hold * share;
         step_p1 = k * (x1_held_next - x1);
 
         // p2: c2 into cf2, ck carries x1's step, ota2's gain leaks y
-        y_next = (y_p1 * (1.0 + 1.0 / gain) + (c2 / cf2) * x1_held + k * (x1_next - x1_held))
+        y_next = (y_p1 * kept + (c2 / cf2) * x1_held + k * (x1_next - x1_held))
             / (1.0 + 1.0 / (beta * gain));
         residual_next = (residual_p1 + y_next - y_p1) * error_p2;
 

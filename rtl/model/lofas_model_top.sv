@@ -5,6 +5,7 @@ module lofas_model_top;
     string names[$] = '{
         "full_scale_v", "phase_ns", "sampler_c3", "noise_uv_rms",
         "cs_ff", "cf1_ff", "cr_ff", "cp_ff", "c2_ff", "cf2_ff", "ck_ff", "cx1_ff", "c2_bottom_ff",
+        "x1_hold_gain", "cf1_hold_gain",
         "unit_p0_ff", "unit_p1_ff", "unit_p2_ff", "unit_p3_ff", "unit_p4_ff", "unit_p5_ff", "unit_p6_ff",
         "unit_n0_ff", "unit_n1_ff", "unit_n2_ff", "unit_n3_ff", "unit_n4_ff", "unit_n5_ff", "unit_n6_ff",
         "ota1_gain", "ota1_beta", "ota1_xover_p1_mhz", "ota1_xover_p2_mhz",
@@ -27,9 +28,11 @@ module lofas_model_top;
 
     string       params_path;
     string       codes_path;
+    string       trace_path;
     string       dwa;
     int          cycles;
     int          codes_file;
+    int          trace_file = 0;
     int          cycle = 0;
     real         level = 0.0;
     real         amplitude = 0.0;
@@ -101,6 +104,13 @@ module lofas_model_top;
 
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0) $fatal(1, "model: can't write %s", codes_path);
+
+        // optional: every cycle's input, x1, y at the decision and code, in
+        // volts, as the transistor replay records them
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0) $fatal(1, "model: can't write %s", trace_path);
+        end
     end
 
     // bench phases: ck1 rises 2 ns into the cycle, 22.8 ns high, ck2 25 ns later
@@ -122,8 +132,14 @@ module lofas_model_top;
     always @(posedge ck1) begin
         if (cycle > 0) begin
             $fdisplay(codes_file, "%0d", code);
+            if (trace_file != 0) begin
+                $fdisplay(trace_file, "record %0d %.12e %.12e %.12e %0d", cycle, u * values["full_scale_v"],
+                    loop.int1.x1 * values["full_scale_v"],
+                    (loop.int2.y - loop.int2.residual) * values["full_scale_v"], code);
+            end
             if (cycle == cycles) begin
                 $fclose(codes_file);
+                if (trace_file != 0) $fclose(trace_file);
                 $finish;
             end
         end
@@ -139,6 +155,7 @@ module lofas_model_top;
         .unit_p(unit_p), .unit_n(unit_n),
         .c2(values["c2_ff"]), .cf2(values["cf2_ff"]), .ck(values["ck_ff"]), .cx1(values["cx1_ff"]),
         .c2_bottom(values["c2_bottom_ff"]),
+        .x1_hold(values["x1_hold_gain"]), .cf1_hold(values["cf1_hold_gain"]),
         .ota1_gain(values["ota1_gain"]), .ota1_beta(values["ota1_beta"]),
         .ota1_xover_p1(values["ota1_xover_p1_mhz"] * 1.0e6), .ota1_xover_p2(values["ota1_xover_p2_mhz"] * 1.0e6),
         .ota2_gain(values["ota2_gain"]), .ota2_beta(values["ota2_beta"]),
