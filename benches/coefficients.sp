@@ -74,7 +74,10 @@ xq5 vdd 0 yp yn t8 t6 vrefp p1 p1b p1d p1db p2 p2b q5p q5n lofas_cmp_front
 xq6 vdd 0 yp yn t9 t5 vrefp p1 p1b p1d p1db p2 p2b q6p q6n lofas_cmp_front
 xq7 vdd 0 yp yn t10 t4 vrefp p1 p1b p1d p1db p2 p2b q7p q7n lofas_cmp_front
 
-.option method=gear
+* reltol 3e-4 moved no coefficient error by more than 0.03 points at fast
+* and 0.24 at slow (r_ends, whose own uncertainty there is 0.6 to 0.8), and
+* took a quarter off each run
+.option method=gear reltol=3e-4
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(yp) v(yn)

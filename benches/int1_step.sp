@@ -33,11 +33,16 @@ vinn inn_src 0 0.54
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* 23 cycles of p1 and p2, so that the summing nodes' common mode nears the
-* level that the switch charge sets, then the measured p2 held for 150 ns so
-* that the final value is taken after x1 has stopped moving
-vck1 ck1_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period} {cycles + 1})
-vck1d ck1d_src 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 23.5n {period} {cycles + 1})
+* p1 is held through the idle periods, so the integrator rests in its p1
+* loop instead of drifting open. 23 cycles of p1 and p2 follow, so that the
+* summing nodes' common mode nears the level that the switch charge sets,
+* then the measured p2 is held for 150 ns so that the final value is taken
+* after x1 has stopped moving
+vck1 ck1_run 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period} {cycles + 1})
+vck1d ck1d_run 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 23.5n {period} {cycles + 1})
+vhold hold 0 pwl(0 {vdd} {idle * period + 10n} {vdd} {idle * period + 10n + edge} 0)
+bck1 ck1_src 0 v = max(v(ck1_run), v(hold))
+bck1d ck1d_src 0 v = max(v(ck1d_run), v(hold))
 vck2 ck2_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 22.8n {period} {cycles})
 vck2d ck2d_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 23.5n {period} {cycles})
 vck2x ck2_src ck2_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} 150n {10 * period} 1)
@@ -49,10 +54,15 @@ rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
 * every unit selected in even cycles, none in odd ones, changing in p1;
-* the last code 7 is in the cycle before the measured one, which carries code 0
+* the last code 7 is in the cycle before the measured one, which carries code 0.
+* The first selecting cycle carries code 5, so x1 swings about zero and y
+* stays in its range; from a full first step x1 swung between -0.3 and 0 V,
+* y ran into its rail, and the figure moved with the number of cycles
 vsel sel_src 0 pulse(0 {vdd} {idle * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles + 1) / 2})
+vsel56 sel56_src 0 pulse(0 {vdd} {(idle + 2) * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles - 1) / 2})
 rsel sel_src sel 2k
-xdrv vdd 0 sel sel sel sel sel sel sel p2 p2b
+rsel56 sel56_src sel56 2k
+xdrv vdd 0 sel sel sel sel sel sel56 sel56 p2 p2b
 + dpp0 dpp1 dpp2 dpp3 dpp4 dpp5 dpp6 dpn0 dpn1 dpn2 dpn3 dpn4 dpn5 dpn6
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 lofas_dacdrv
 

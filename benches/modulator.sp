@@ -81,11 +81,12 @@ cth6 th6 0 5f
 .option method=gear reltol=5e-3
 .control
 set num_threads=1
-* the xspice devices force trtol to 1 for the whole circuit; 7 took a
-* 20-cycle run from 222 to 124 s and left the 64-cycle means in place
-set xtrtol=7
+* the xspice devices force trtol to 1 for the whole circuit. 20 with a
+* 2 ns step limit took 23% of the time points off 7 with 1 ns, and left
+* every 64-cycle mean within one code step
+set xtrtol=20
 save v(code2) v(code1) v(code0) v(vdd) v(vrefp_src) v(vrefn_src) i(vdd) i(vrp) i(vrn)
-tran 0.2n 4.9u 0 1n uic
+tran 0.2n 4.9u 0 2n uic
 
 * code after each decision, read in the middle of the next p2
 let k = 1

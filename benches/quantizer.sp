@@ -113,7 +113,9 @@ cth6 th6 0 5f
 cth7 th7 0 5f
 
 .control
-.option method=gear
+* reltol 1e-3 left every decision and trip point of the 1e-4 runs in place
+* but for single 0.25 mV search steps, and took a third off each run
+.option method=gear reltol=1e-3
 save v(vdd) v(fix) v(xs1.d) v(xs2.d) v(xs3.d) v(xs4.d) v(xs5.d) v(xs6.d) v(xs7.d)
 save v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7)
 save v(xc1.op) v(xc1.on) v(xc2.op) v(xc2.on) v(xc3.op) v(xc3.on) v(xc4.op) v(xc4.on)

@@ -75,8 +75,10 @@ xshortp outp p2b outn vdd sg13_lv_pmos w=8u l=0.13u
 .save v(xp.top)
 
 .control
-* four periods to settle, then the 512 sample instants in the gap after p1d falls
-tran 50n 25.7745u 224.5n 1n uic
+* four periods to settle, then the 512 sample instants in the gap after p1d falls.
+* the clock edges set the steps; a 2 ns limit between them left THD and
+* pair_ratio in place at slow and took 30% off the run
+tran 50n 25.7745u 224.5n 2n uic
 
 * every node of both switches, for the terminal-pair maxima in scripts/sampler_post.tcl
 set filetype=ascii

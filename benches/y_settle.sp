@@ -99,7 +99,8 @@ cth6 th6 0 5f
 .control
 set num_threads=1
 save v(yp) v(yn) v(x1p) v(x1n) v(ck2) v(p2)
-tran 0.1n $&stop_time $&start 0.2n uic
+* a 1 ns step limit moved y_error_fraction by 0.001 at slow against 0.2 ns
+tran 0.1n $&stop_time $&start 1n uic
 
 * the latch instant: where p2 would have fallen, a normal phase after the
 * held ck2 rise and the clock buffer's delay as measured in the cycle before

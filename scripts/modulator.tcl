@@ -37,11 +37,11 @@ if {[info exists env(LOFAS_KIT_TOLERANCES)]} {
         puts stderr "modulator: the deck has no line '$loose' to drop"
         exit 2
     }
-    if {[string first "set xtrtol=7" $deck] < 0} {
-        puts stderr "modulator: the deck has no line 'set xtrtol=7' to drop"
+    if {[string first "set xtrtol=20" $deck] < 0} {
+        puts stderr "modulator: the deck has no line 'set xtrtol=20' to drop"
         exit 2
     }
-    set deck [string map [list $loose ".option method=gear reltol=1e-3" "set xtrtol=7" ""] $deck]
+    set deck [string map [list $loose ".option method=gear reltol=1e-3" "set xtrtol=20" ""] $deck]
 }
 set log [spice::run $run_dir $deck modulator]
 
