@@ -287,12 +287,40 @@ Model parameter decks
   Cause and fix, each met while the decks were built: OTA2's gain read 58 instead of 280 under one mismatch draw, because the static ac deck had no dc feedback and the offset pushed the output off its operating point (a 10 Mohm dc path from each amplifier's output to its summing node, crossovers unchanged); the noise deck reached its operating point only through the transient fallback once its probes were added (the same dc paths, made noiseless); cap_cmim's series resistance sets a flat noise floor above about 100 GHz (the sweep stops there, and each end may hold at most 5% of the variance); the first spur comparison read +5 to +7 dB on noise alone, because it took plain DWA's largest noise peak against pseudo DWA's value at the same bin (with no tone clear of its floor, each record's own largest lobe is compared); spice::compose replaces a whole .param line when its first name matches, which dropped a second name (one parameter a line).
 
 Model's one-step error of y over a tenth of an LSB in the replay
-  Cause: in the sine replay (doc/replay.rst, commit 2d714d8) the model's equations, with its own parameters at each corner, predict y one cycle ahead to 0.064, 0.045 and 0.069 LSB rms at typical, slow and fast, but to 0.16, 0.13 and 0.19 LSB at worst. The linear equations with coefficients fitted on the same record leave only 0.0006 to 0.004 LSB, so the transistors hold no behaviour that those equations lack; the gap is in the model's coefficients. c2 is 1.9% high at typical and 4.4% high at slow against the fit, and 1.7% low at fast: the capacitor deck reads the capacitors with the supply off, so the switch junctions on x1 and C2's bottom plate count at zero bias. k is 1 to 3% high: the replay carries the model's coefficients without its settling term for OTA2, and the record reads y at the end of p2, where E9's remainder still stands. leak2 has the opposite sign (+0.011 in the model against -0.003 fitted at typical).
-  Fix: none in this build. The capacitor deck should read the capacitors with the clocks and supply at their operating levels, and the replay should apply the model's settling term, before the error is judged again.
+  Cause: in the sine replay of commit 2d714d8's records the model's equations, with its own parameters at each corner, predicted y one cycle ahead to 0.16, 0.13 and 0.19 LSB at worst (typical, slow, fast), while the linear equations fitted on the same record left 0.0006 to 0.004 LSB. The replay carried neither the model's settling terms nor the units as the pointer selects them, the capacitor deck read x1's and C2's bottom plate's junctions unbiased, the model's second-integrator leak counted every capacitor on OTA2's summing node instead of C2's share alone (leak2 0.0115 against 0.0048 at typical), and the charge that the p2 switches leave on x1's hold capacitor and on CF1's floating plate was in no parameter.
+  Fix: the replay runs the model's own equations, the capacitor deck reads the biased junctions and both held charges on small powered copies (x1_hold_gain, cf1_hold_gain), and the leak counts C2's share: 0.110, 0.128 and 0.086 LSB after three recorded attempts (doc/attempts/replay_one_step_1 to _3). What is left is mostly k, OTA2's unsettled part of y under the quantizer's load, and stays in signoff/pending. Met while this was built: a powered core in the capacitor deck solved its operating point again for every ac run (50 s each at slow), so the core stays unpowered and the bias is read on the copies; the copies' operating point was singular at slow because the bootstrapped switch's inner nodes float (``.option rshunt=1e12``); driving the quadrature plates at once read the C2 short's off conductance as 250 fF at fast (single plates, copies driven in antiphase); x1 held by a source instead of OTA1 read the hold gain at +4.9% against +1.3% (the driven copy was kept); and the replay's first step, with OTA2's unsettled part of y at zero, erred by 0.016 FS on the model's own run (eight cycles carry the hidden state before the first scored step).
 
 Loop dead zone at small inputs
   Cause: with the resonator the loop filter has no pole at dc, and the model's output below about -65 dBFS settles into a fixed alternation of codes 3 and 4 that carries none of the input (doc/sndr_sweep.rst: the tone reads 50 dB low at -70 dBFS and is gone at -75 dBFS). The ideal loop equations alone, without noise, do the same, and the model's sampled noise (about 290 uV rms) does not break the cycle out; ten times that noise does.
   Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made.
+
+CI within its budget
+--------------------
+
+int1_step measured with y on its rail
+  Cause: after eight idle periods with the clocks off, the bench's first selecting cycle moved x1 by a full step, so x1 swung between -0.3 and 0 V and y, which integrates x1's mean, ran to -1.0 V (its range in the loop is 0.36 V) within eight cycles and came back through the resonator. The measured step thus fell at a point of that slow swing that depended on the number of cycles: 16.81 ns at slow after 23 cycles, 18.62 ns after 35 and 23.08 ns after 47 (runs by hand of the deck of commit 3937469). The summing nodes' common mode also drifted during the idle periods (0.62 V) and took about 30 cycles to settle to 0.27 to 0.29 V.
+  Fix: p1 is held through the idle periods and the first selecting cycle carries code 5, so x1 swings between -0.14 and +0.16 V and y between -0.12 and +0.33 V. The figure then reads 17.86 ns at slow after 23 cycles and 17.70 ns after 35 (18.47 ns after 15), so 23 cycles stay. The row's figure at slow rises by about 1 ns against the old deck's.
+
+Modulator means one code apart between two runs
+  Cause: CI extracts lofas_ota1 in every run, and magic writes its 96 wiring capacitors in an order that follows memory addresses (three extractions of one GDS gave three orders; two with address randomisation off were identical). ngspice sums the same matrix in another order, and the chaotic loop's codes parted at cycle 15 in one pair of runs and at cycle 96 in another, so the 64-cycle means at slow and +0.5 differed by one code. One netlist run twice gave the same codes and time points.
+  Fix: scripts/extract.tcl sorts the extracted elements, each capacitor with its two nodes in order, and numbers them again. Two extractions now give the same file byte for byte.
+
+Loop benches under a mismatch draw
+  Cause: the summing nodes of ota1_loop and ota2_loop had no dc path but 10 Mohm to vcmi, so under a draw each amplifier's offset drove its output to the rails (OTA2's gain 35 to 62 V/V at slow); at fast the same resistor let leakage lift OTA1's summing node 17.7 mV above vcmi.
+  Fix: a dc-only feedback path around each amplifier (a controlled source behind 1 kH a side), which holds each output at its offset and the summing nodes at vcmi. Margins without a draw moved by 0.015 degrees or less at typical and by 0.16 degrees at fast (the operating point), and with two draws at slow the outputs carry 0.4 to 5 mV of offset and OTA2's gain is 51 dB. ``.option noopiter`` takes the operating point straight to the gmin stepping that it already ended in.
+
+DAC units coupled unequally to the two top lines
+  Cause: each unit's bottom-plate route crossed other units' top-plate lines, 0.07 to 1.6 fF a unit, and at an 11.8 um row pitch each top plate above or below a unit coupled about 0.07 fF to its bottom plate, which no centred plan gives every unit of a side alike. The units' differential weights spread by 0.23 to 0.29% (one sigma), about three times the kit's random spread. A narrow vss strip over the tracks still left 0.035 to 0.065 fF a line crossed, because Metal4 sees TopMetal1 wherever no Metal5 lies between them.
+  Fix: a 15 um row pitch, vss Metal5 around every unit and under the whole length of each top line, and each route leaving through its own row gap next to its own plate: 0.005 and 0.007% (p and n sides), and the two sides' means equal. The cell grows from 7094 to 8513 um2, the top lines' capacitance to vss from 24 to 49 fF, and int1_step at slow on the lofas_dac configuration read 16.63 against 16.53 ns (old bench).
+
+Tolerances and step limits for run time
+  Cause: CI took 240 to 278 CPU minutes against 200 (design review E1). Each change below was judged on the figures that the bench prints, against the deck it replaces, at slow unless said.
+  Fix: sampler, a 2 ns step limit instead of 1 ns: THD -81.30 against -81.29 dB and pair_ratio 1.00570 for both at 1.2 Vpp, 217 against 308 CPU seconds. y_settle, 1 ns instead of 0.2 ns: y_error_fraction 0.1606 against 0.1613, 112 against 170 s. quantizer and the model's trip deck, reltol 1e-3: every decision and every trip point of two mismatch samples at slow as before, and at typical and fast the trip points of the common-mode runs one search step (0.25 mV) apart in one to three comparators, with the smallest preamp output within 0.3 mV; 32 against 55 s a run. coefficients, reltol 3e-4: 588 to 629 against 808 s a run; the errors moved by 0.03 points or less at fast, by up to 0.24 at slow (r_ends, 0.81 against 0.57, whose own uncertainty is 0.64 to 0.84 there) and by up to 0.23 at typical, where the warm-up also left y at -0.13 instead of +0.01 of full scale. modulator, xtrtol 20 with a 2 ns step limit: 11.3k to 12.0k accepted time points against 15.2k to 16.0k in the sign-off run of commit 2d005aa, and the 64-cycle means at every corner and both inputs within one code step of that run (errors 0, 0, 0 at +0.5 and 0, 0.0045, 0 at -0.5, typical, slow, fast).
+  Tried and not kept: sampler at reltol 3e-4 (THD moved by 1.2 dB); sampler with a 5 ns step limit (no saving over 2 ns); coefficients at reltol 1e-3 (65% less, but the warm-up state moved by 0.06 of full scale and r_ends by 0.5 points); coefficients with a 2 ns step limit (no saving; the steps are set by the switching); int1_step with a 1 ns step limit (no saving, 0.5 ns off the figure) and with 11 cycles (25.2 ns at slow with the old deck, not settled).
+
+Coefficient runs last in the sign-off run
+  Cause: signoff starts runs in the order of the rows, and the coefficients bench's rows, being the project's own, came after every locked row. In the sign-off run of commit 2d005aa its three runs, the longest after the modulator's, started 26 minutes after lofas's first run and ended the spec check 16.5 minutes later.
+  Fix: the ten coefficient rows live in signoff/rows/coefficients.toml, which lofas.toml includes ahead of the locked limits, so those runs start first. Each leaf's configuration runs one job at a time beside lofas (``make signoff``), so the machine is not shared by 20 runs at the start.
 
 Layout
 ------
