@@ -62,7 +62,7 @@ $(MODEL): $(MODEL_SOURCES) scripts/model.tcl
 unit:
 	tclsh tests/all.tcl
 
-sim: cosim layout
+sim: cosim layout model
 	@echo "simulating the whole modulator at typical for dc_in = +0.5, then -0.5:"
 	@echo "about 10 minutes of one core a run, with the model's dc runs beside it;"
 	@echo "decks and logs under build/signoff/lofas.sim.modulator"

@@ -316,7 +316,7 @@ DAC units coupled unequally to the two top lines
 Tolerances and step limits for run time
   Cause: CI took 240 to 278 CPU minutes against 200 (design review E1). Each change below was judged on the figures that the bench prints, against the deck it replaces, at slow unless said.
   Fix: sampler, a 2 ns step limit instead of 1 ns: THD -81.30 against -81.29 dB and pair_ratio 1.00570 for both at 1.2 Vpp, 217 against 308 CPU seconds. y_settle, 1 ns instead of 0.2 ns: y_error_fraction 0.1606 against 0.1613, 112 against 170 s. quantizer and the model's trip deck, reltol 1e-3: every decision and every trip point of two mismatch samples at slow as before, and at typical and fast the trip points of the common-mode runs one search step (0.25 mV) apart in one to three comparators, with the smallest preamp output within 0.3 mV; 32 against 55 s a run. coefficients, reltol 3e-4: 588 to 629 against 808 s a run; the errors moved by 0.03 points or less at fast, by up to 0.24 at slow (r_ends, 0.81 against 0.57, whose own uncertainty is 0.64 to 0.84 there) and by up to 0.23 at typical, where the warm-up also left y at -0.13 instead of +0.01 of full scale. modulator, xtrtol 20 with a 2 ns step limit: 11.3k to 12.0k accepted time points against 15.2k to 16.0k in the sign-off run of commit 2d005aa, and the 64-cycle means at every corner and both inputs within one code step of that run (errors 0, 0, 0 at +0.5 and 0, 0.0045, 0 at -0.5, typical, slow, fast).
-  Tried and not kept: sampler at reltol 3e-4 (THD moved by 1.2 dB); sampler with a 5 ns step limit (no saving over 2 ns); coefficients at reltol 1e-3 (65% less, but the warm-up state moved by 0.06 of full scale and r_ends by 0.5 points); coefficients with a 2 ns step limit (no saving; the steps are set by the switching); int1_step with a 1 ns step limit (no saving, 0.5 ns off the figure) and with 11 cycles (25.2 ns at slow with the old deck, not settled).
+  Tried and not kept: sampler at reltol 3e-4 (THD moved by 1.2 dB); sampler with a 5 ns step limit (no saving over 2 ns); coefficients at reltol 1e-3 (65% less, but the warm-up state moved by 0.06 of full scale and r_ends by 0.5 points); coefficients with a 2 ns step limit (no saving; the steps are set by the switching); int1_step with a 1 ns step limit (no saving, 0.5 ns off the figure) and with 11 cycles (25.2 ns at slow with the old deck, not settled); the modulator with a 5 ns step limit (6% fewer time points, the same means, no saving that the CPU count could tell from the machine's load); ngspice's klu solver (run side by side with the default one: 467 against 475 s for the modulator at typical and 268 against 273 s for int1_step at slow, the same time points, and the quantizer's run at slow stalled).
 
 Coefficient runs last in the sign-off run
   Cause: signoff starts runs in the order of the rows, and the coefficients bench's rows, being the project's own, came after every locked row. In the sign-off run of commit 2d005aa its three runs, the longest after the modulator's, started 26 minutes after lofas's first run and ended the spec check 16.5 minutes later.

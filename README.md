@@ -154,14 +154,16 @@ The modulator's own analysis takes about 8.8 CPU minutes a run with xtrtol at 7 
 
 The project needs the `signoff` command, which judges every row against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, g++, Tcl with tcllib, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Yosys and the stock OpenROAD flow under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. The datasheet's plots need gnuplot (Debian package gnuplot-nox), outside CI.
 
-    make sim        # builds the logic and the layouts, simulates the modulator at typical, dc_in = +-0.5
-    make test       # the Tcl measurement tests, then every configuration in signoff/ side by side
+    make sim        # builds the logic, the layouts and the model, simulates the modulator at typical, dc_in = +-0.5
+    make test       # the Tcl measurement tests, then every configuration in signoff/ side by side (lofas on
+                    # every core, each leaf one run at a time), after make model
 
 Runs outside CI, each recorded in doc/:
 
     make crossed    # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
     make tolerance  # the modulator at typical with ngspice's default tolerances against the bench's, code by code
     make replay     # the whole modulator with a sine at each corner, replayed through the model, into doc/replay.rst
+    make replay-table  # doc/replay.rst again from the records on disk, with fresh model parameters
     make sweep      # the model's SNDR against input level at typical, into doc/sndr_sweep.rst
     make plots      # the datasheet's curves, into doc/datasheet
 
