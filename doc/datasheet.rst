@@ -53,29 +53,29 @@ The corners of the results below are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V
 Results
 -------
 
-The figures come from the sign-off run of commit dde28e5 (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
+The figures come from the sign-off run of commit 82bc3f8 (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
 
 .. csv-table::
    :header: "Figure", "Limit", "Typical", "Slow", "Fast", "From"
    :widths: 34, 14, 12, 12, 12, 10
 
-   "Mean error at +0.5 / -0.5 FS", "at most 0.03 FS", "0.0045 / 0", "0 / 0", "0 / 0", "extracted"
+   "Mean error at +0.5 / -0.5 FS", "at most 0.03 FS", "0.0045 / 0", "0 / 0.0045", "0 / 0", "extracted"
    "Analog power, clock drivers included", "at most 2.5 mW at typical", "2.39 mW", "", "", "extracted"
-   "SNDR at -3 dBFS, two mismatch draws", "at least 62 dB", "65.9, 65.8", "66.1, 66.0", "65.1, 65.2", "model"
-   "SFDR at -3 dBFS", "at least 72 dB", "84.7, 84.9", "85.0, 84.1", "84.7, 86.0", "model"
-   "Largest in-band spur at -40 dBFS, plain over pseudo DWA", "aim 10 dB (stretch)", "0.2, 0.9", "-1.8, 0.3", "-0.2, -0.1", "model"
-   "Model against transistors, 64-cycle mean", "at most 0.5 LSB", "0, 0", "0.016, 0", "0, 0", "model, extracted"
-   "Sampler THD, 0.85 Vpp near 600 kHz", "at most -76 dB", "-85.7", "-85.7", "-104.2", "extracted"
-   "Sampler stress (pair_ratio), 1.2 Vpp", "at most 1.0", "1.0059", "1.0057", "1.0083", "extracted, unmet"
-   "First OTA phase margin, differential / common mode", "at least 55 / 45 deg", "67.6 / 81.7", "64.3 / 85.3", "63.0 / 83.3", "extracted"
+   "SNDR at -3 dBFS, two mismatch draws", "at least 62 dB", "65.6, 65.9", "65.9, 65.8", "65.4, 65.3", "model"
+   "SFDR at -3 dBFS", "at least 72 dB", "86.1, 84.7", "84.4, 82.3", "85.6, 84.8", "model"
+   "Largest in-band spur at -40 dBFS, plain over pseudo DWA", "aim 10 dB (stretch)", "-0.4, 0.0", "0.8, -1.9", "-2.7, -1.0", "model"
+   "Model against transistors, 64-cycle mean", "at most 0.5 LSB", "0.016, 0.016", "0.016, 0.016", "0.016, 0.016", "model, extracted"
+   "Sampler THD, 0.85 Vpp near 600 kHz", "at most -76 dB", "-85.6", "-85.7", "-102.5", "extracted"
+   "Sampler stress (pair_ratio), 1.2 Vpp", "at most 1.0", "1.0063", "1.0057", "1.0083", "extracted, unmet"
+   "First OTA phase margin, differential / common mode", "at least 55 / 45 deg", "67.7 / 81.7", "64.4 / 85.3", "63.3 / 83.3", "extracted"
    "Second OTA phase margin, differential / common mode", "at least 55 / 45 deg", "77.6 / 76.8", "77.2 / 80.8", "73.6 / 78.7", "extracted"
-   "First integrator, 0.1% settling of the largest DAC step", "at most 20 ns", "8.2", "16.8", "6.9", "extracted"
-   "Second integrator at the latch instant, largest step", "at most 0.2 of a threshold step", "0.009", "0.161", "0.0007", "extracted"
+   "First integrator, 0.1% settling of the largest DAC step", "at most 20 ns", "8.5", "17.9", "5.3", "extracted"
+   "Second integrator at the latch instant, largest step", "at most 0.2 of a threshold step", "0.009", "0.162", "0.0004", "extracted"
    "Comparator decisions 15 mV from threshold, 30 mismatch samples", "14 of 14", "", "14 in every sample", "", "schematic"
-   "Comparator offset sigma, latch included, 30 samples", "at most 2 mV", "", "1.26 to 1.91 mV", "", "schematic"
+   "Comparator offset sigma, latch included, 30 samples", "at most 2 mV", "", "1.29 to 1.91 mV", "", "schematic"
    "Bias start-up, 10 ns / 100 us supply ramp", "at most 2 us", "278 / 0 ns", "461 / 757 ns", "188 / 0 ns", "extracted"
    "Logic: cycles checked, mismatches, unknown bits after reset", "10000, 0, 0", "40000, 0, 0", "", "", "RTL"
-   "Logic: latch to DAC select, worst setup / hold slack", "at most 5 ns; at least 0", "3.13 ns; 1.87 / 0.20 ns", "", "", "routed, slow and fast Liberty, 5% derate"
+   "Logic: latch to DAC select, worst setup / hold slack", "at most 5 ns; at least 0", "2.90 ns; 2.10 / 0.20 ns", "", "", "routed, slow and fast Liberty, 5% derate"
 
 The realised loop coefficients on the transistors, with the quantizer's input stages on y, are within 4.6% of their design values at every corner and within 0.9% between the two ends of each signal's range (README, Results).
 

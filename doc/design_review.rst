@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - C2
      - serious
      - With 14 driver outputs for 28 switches, each unit resets to one reference in p1, so 7 of 14 units rise by 0.6 V in every p2 and OTA1's inputs drift 0.15 V above vcmi, leaving the PMOS tail 0.08 V at slow.
-     - Separate PMOS and NMOS gate lines (28 of them), and in p1 each unit's two bottom plates are shorted, so they rest at 0.54 V and the summing nodes see no common-mode step. int1_step starts from the clocked steady state.
+     - Separate PMOS and NMOS gate lines (28 of them), and in p1 each unit's two bottom plates are shorted, so they rest at 0.54 V and the summing nodes see no common-mode step. int1_step measures after 23 clocked cycles, within 0.16 ns at slow of its figure after 35.
      - int1_step prints sum_node_v from the clocked steady state
    * - C3
      - moderate
@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - D4
      - moderate
      - int1_step took the error against x1 at the end of p2, which at slow is still moving, so the settling time was understated.
-     - The measured p2 is held for 150 ns, the settled value is the mean of the last 10 ns, and the figure is the last exit from the 0.1% band after ck2 rises, worked out in scripts/int1_step_post.tcl.
+     - The measured p2 is held for 150 ns, the settled value is the mean of the last 10 ns, and the figure is the last exit from the 0.1% band after ck2 rises, worked out in scripts/int1_step_post.tcl. The bench holds p1 through its idle periods and starts with code 5, so x1 swings about zero and y stays in its range; from a full first step y ran into its rail and the figure moved with the number of cycles (16.8 ns at slow after 23, 23.1 ns after 47; doc/notes.rst).
      - int1_settling, met at slow (18.9 ns) after six recorded attempts; the cause of the slow tail was the single common-mode tie of Cs's bottom plates (doc/notes.rst)
    * - D5
      - serious

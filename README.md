@@ -52,42 +52,42 @@ The four drawn leaves are built by `make layout` from one Magic script each (lay
 | lofas_ota1 | 4728 | 443 | input pair ABBA in its own n-well, mirror common-centroid in one row, cascode and load pairs ABBA, a shorted dummy at each row's ends |
 | lofas_cmfb1 | 2045 | 228 | the two sense capacitors either side of cmfb |
 | lofas_boot | 2180 | 118 | each device in its own guard ring |
-| lofas_dac | 7094 | 181 | 3 x 5 core, each side's seven units centred exactly, dummy at the centre and a ring of 20 dummies on vss |
+| lofas_dac | 8513 | 257 | 3 x 5 core, each side's seven units centred exactly, dummy at the centre and a ring of 20 dummies on vss; vss Metal5 around every unit and under the top lines, each unit's route out through its own row gap |
 
 The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit dde28e5, beside ../shared, which exited 0. The three replay runs of `make replay` shared the machine with it throughout. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 82bc3f8, beside ../shared, from 10:50:32 to 11:25:46 on 2026-12-21 with nothing else on the machine, which exited 0. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
 
 | Row | Limit | Typical | Slow | Fast | From | Status |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0 | 0 / 0 | extracted | met |
-| power (mW) | at most 2.5, typical only | 2.391 | | | extracted | met |
-| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.6 | 64.3 | 63.0 | extracted | met |
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0.0045 | 0 / 0 | extracted | met |
+| power (mW) | at most 2.5, typical only | 2.389 | | | extracted | met |
+| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.7 | 64.4 | 63.3 | extracted | met |
 | ota1_cm_pm (deg) | at least 45 | 81.7 | 85.3 | 83.3 | extracted | met |
 | ota2_dm_pm (deg) | at least 55 | 77.6 | 77.2 | 73.6 | extracted | met |
 | ota2_cm_pm (deg) | at least 45 | 76.8 | 80.8 | 78.7 | extracted | met |
-| int1_settling (ns), settled value | at most 20 | 8.2 | 16.8 | 6.9 | extracted | met |
+| int1_settling (ns), settled value | at most 20 | 8.5 | 17.9 | 5.3 | extracted | met |
 | bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 278 / 0 | 461 / 757 | 188 / 0 | extracted | met |
-| sampler_thd (dB), 0.85 Vpp | at most -76 | -85.7 | -85.7 | -104.2 | extracted | met |
-| sampler_stress, 1.2 Vpp | at most 1.0 | 1.0059 | 1.0057 | 1.0083 | extracted | out of reach, pending |
+| sampler_thd (dB), 0.85 Vpp | at most -76 | -85.6 | -85.7 | -102.5 | extracted | met |
+| sampler_stress, 1.2 Vpp | at most 1.0 | 1.0063 | 1.0057 | 1.0083 | extracted | out of reach, pending |
 | quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | schematic | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | schematic | met |
-| y_settling (own row), threshold steps | at most 0.2 | 0.009 | 0.161 | 0.0007 | extracted | met |
-| coefficient_a1 / _ends (%) | at most 5 / 1 | 0.52 / 0.28 | 0.17 / 0.19 | 0.27 / 0.38 | extracted | met |
-| coefficient_b1 / _ends (%) | at most 5 / 1 | 0.18 / 0.10 | 0.17 / 0.07 | 0.34 / 0.36 | extracted | met |
-| coefficient_r / _ends (%) | at most 5 / 1 | 1.76 / 0.54 | 1.56 / 0.51 | 2.28 / 0.43 | extracted | met |
-| coefficient_c2 / _ends (%) | at most 5 / 1 | 1.62 / 0.36 | 2.19 / 0.23 | 2.90 / 0.84 | extracted | met |
-| coefficient_k / _ends (%) | at most 5 / 1 | 2.19 / 0.05 | 4.58 / 0.07 | 3.39 / 0.02 | extracted | met |
-| model_sndr (dB), two mismatch draws | at least 62 | 65.85, 65.75 | 66.12, 65.99 | 65.10, 65.17 | model | met |
-| model_sndr_nominal (own row, dB) | at least 62 | 65.82 | | | model | met |
-| model_sfdr (dB) | at least 72 | 84.74, 84.85 | 85.00, 84.14 | 84.72, 85.98 | model | met |
-| dwa_tones (dB), stretch | at least 10 | 0.16, 0.85 | -1.77, 0.28 | -0.17, -0.05 | model | missed, gates nothing |
-| model_agreement (LSB), dc_in = +0.5 / -0.5 | at most 0.5 | 0 / 0 | 0.016 / 0 | 0 / 0 | model and extracted | met |
+| y_settling (own row), threshold steps | at most 0.2 | 0.009 | 0.162 | 0.0004 | extracted | met, from an unsettled start (pending) |
+| coefficient_a1 / _ends (%) | at most 5 / 1 | 0.41 / 0.00 | 0.11 / 0.01 | 0.10 / 0.11 | extracted | met |
+| coefficient_b1 / _ends (%) | at most 5 / 1 | 0.05 / 0.00 | 0.16 / 0.17 | 0.30 / 0.42 | extracted | met |
+| coefficient_r / _ends (%) | at most 5 / 1 | 1.08 / 0.05 | 1.59 / 0.56 | 1.79 / 0.11 | extracted | met |
+| coefficient_c2 / _ends (%) | at most 5 / 1 | 1.59 / 0.34 | 2.19 / 0.33 | 2.86 / 0.83 | extracted | met |
+| coefficient_k / _ends (%) | at most 5 / 1 | 2.18 / 0.03 | 4.58 / 0.07 | 3.38 / 0.03 | extracted | met |
+| model_sndr (dB), two mismatch draws | at least 62 | 65.62, 65.90 | 65.88, 65.78 | 65.42, 65.29 | model | met |
+| model_sndr_nominal (own row, dB) | at least 62 | 65.99 | | | model | met |
+| model_sfdr (dB) | at least 72 | 86.11, 84.73 | 84.44, 82.28 | 85.62, 84.80 | model | met |
+| dwa_tones (dB), stretch | at least 10 | -0.41, 0.04 | 0.78, -1.92 | -2.69, -1.04 | model | missed, gates nothing |
+| model_agreement (LSB), dc_in = +0.5 / -0.5 | at most 0.5 | 0.016 / 0.016 | 0.016 / 0.016 | 0.016 / 0.016 | model and extracted | met |
 | logic_bench, logic_cycles, logic_reset | 0, at least 10000, 0 | 0, 40000, 0 | | | RTL | met |
-| flow_setup, flow_hold (ns), slow and fast Liberty | at least 0 | 1.869, 0.203 | | | routed | met |
-| flow_latch_to_dac (ns) | at most 5 | 3.131 | | | routed | met |
+| flow_setup, flow_hold (ns), slow and fast Liberty | at least 0 | 2.099, 0.204 | | | routed | met |
+| flow_latch_to_dac (ns) | at most 5 | 2.902 | | | routed | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | | routed | met |
 
 All four planted faults were caught in the same run: the comparator's swapped reference by quantizer_cm, the open via in lofas_cmfb1's layout by LVS, the dropped end-around carry in rtl/lofas_dwa.sv by logic_bench, and Cr drawn at four times its area by model_sndr_nominal. No run of the sign-off noted an operating point reached through ngspice's transient fallback.
@@ -96,12 +96,12 @@ The drawn leaves' own configurations, each on its extracted leaf with the other 
 
 | Configuration | Row | Typical | Slow | Fast | Verdict |
 |---|---|---|---|---|---|
-| lofas_ota1 | dm_pm (deg) | 66.8 | 63.8 | 62.2 | SIGNOFF PASS |
+| lofas_ota1 | dm_pm (deg) | 66.8 | 63.8 | 62.3 | SIGNOFF PASS |
 | lofas_cmfb1 | cm_pm (deg) | 81.6 | 84.9 | 83.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
-| lofas_boot | thd (dB) | -85.7 | -85.7 | -104.2 | SIGNOFF PASS |
-| lofas_dac | settling (ns) | 8.4 | 16.5 | 13.1 | SIGNOFF PASS |
+| lofas_boot | thd (dB) | -85.6 | -85.7 | -102.5 | SIGNOFF PASS |
+| lofas_dac | settling (ns) | 8.7 | 18.1 | 4.5 | SIGNOFF PASS |
 
-lofas_dac's settling at fast reads 13.1 ns against 7.3 ns before int1_step started from a supply ramp, while the same deck in lofas reads 6.9 ns; the cause was not examined.
+int1_step now holds p1 through its idle periods and starts with code 5, so x1 swings about zero and y stays in its range (doc/notes.rst); the figures rose by about 1 ns at slow, and lofas_dac's settling at fast, 13.1 ns with the old start, reads 4.5 ns.
 
 The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 283 to 285 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. Below about -65 dBFS the loop settles into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
 
@@ -117,38 +117,34 @@ Each block's shortest bench ran once, outside CI, at the nine crossed corners of
 
 ### Comparator offsets
 
-The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) find each comparator's trip point through the latch, to 0.25 mV. Every sample decided all 14 inputs correctly. The smallest preamp output at 15 mV was 49.3 to 67.4 mV, and the largest offset of a sample 1.1 to 5.4 mV. `tclsh scripts/offset_sigma.tcl build/signoff/lofas/spec/quantizer/slow_sample_*/post.log` gives:
+The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) find each comparator's trip point through the latch, to 0.25 mV, at reltol 1e-3 (doc/notes.rst). Every sample decided all 14 inputs correctly. The smallest preamp output at 15 mV was 49.2 to 67.3 mV, and the largest offset of a sample 1.1 to 5.4 mV. `tclsh scripts/offset_sigma.tcl build/signoff/lofas/spec/quantizer/slow_sample_*/post.log` gives:
 
 | Comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| mean (mV) | 0.08 | -0.42 | -0.54 | 0.01 | -0.23 | 0.73 | 0.43 |
-| sigma (mV) | 1.39 | 1.41 | 1.43 | 1.91 | 1.26 | 1.61 | 1.33 |
+| mean (mV) | 0.08 | -0.42 | -0.58 | 0.01 | -0.23 | 0.73 | 0.43 |
+| sigma (mV) | 1.39 | 1.41 | 1.47 | 1.91 | 1.29 | 1.61 | 1.33 |
 
 ### Run times
 
-The sign-off run above took 56.5 minutes of wall time, from 04:41:42 to 05:38:11, for the five configurations side by side, with the three runs of `make replay` holding three of the eight cores throughout; the wall time with the machine to itself was not measured. `make signoff` prints the CPU time of every sign-off run, which the shell takes from the kernel's count for its finished child processes: 275.5 minutes user and 2.7 system, 278.2 CPU minutes in all, against 272 for commit 1249a27 before the model, logic and flow benches and faults were added. The CPU count too ran beside the replay, on a machine whose cores may share their execution units, so it may read high.
+The sign-off run above took 35.2 minutes of wall time (10:50:32 to 11:25:46) and 200.6 CPU minutes (198.5 user, 2.1 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
 
-A second sign-off run in a fresh clone of commit 1129e42, whose circuits and benches are those of dde28e5 but for comments, exited 0 with the same verdicts and figures but for the modulator at slow and dc_in = +0.5: a mean error of 0.0045 (one code step) instead of 0, and model_agreement 0 instead of 0.016 LSB. Two runs of the same deck and netlist thus differed by one code in 64 there; the cause was not examined. That run took 46.1 minutes of wall time (05:55:06 to 06:41:14) and 240.0 CPU minutes (237.6 user, 2.4 system), with the three model runs of `make sweep` and the two tolerance runs of `make tolerance` sharing the machine for about its first 15 and 20 minutes.
+The split below is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It leaves out the leaves' KLayout DRC runs, which signoff timed at 773 s (lofas_boot), 685 s (lofas_dac), 80 s (lofas_ota1) and 72 s (lofas_cmfb1) beside the benches, so it adds up to 209 minutes against the 200.6 measured. The plan's figures are those of the design review's CPU budget.
 
-A third sign-off run, in a fresh clone of commit 2d005aa with nothing else on the machine but one model run for its first 8 minutes, took 48.3 minutes of wall time (06:44:27 to 07:32:45) and 272.9 CPU minutes (270.3 user, 2.6 system), and exited 0.
-
-Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The split by bench below, for the first run, is an estimate from each run folder's file times, where a run that shared the eight cores with n others (the replay's three counted) is counted at 8/n of its wall time. It adds up to 273.7 minutes against the 278.2 measured. The plan's figures are those of the design review's CPU budget.
-
-| Configuration, bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
+| Bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
 |---|---|---|---|---|---|
-| lofas, modulator, with the model's dc runs | 6 | 20.9 | 123.7 | 71.8 | 55 |
-| lofas, coefficients | 3 | 16.6 | 44.9 | 42.9 | 18 |
-| lofas, quantizer | 36 | 1.5 | 42.7 | 31.1 | 28 |
-| lofas and lofas_boot, sampler | 9 | 12.7 | 76.8 | 46.7 | 20 |
-| lofas, model_spectrum | 7 | 5.7 | 33.7 | 24.9 | 30 |
-| lofas and lofas_dac, int1_step | 6 | 9.8 | 54.8 | 28.6 | 18 |
-| lofas, y_settle | 3 | 4.0 | 11.5 | 9.0 | |
-| lofas, fault reruns | 9 | 3.9 | 7.3 | 7.3 | 14, with DRC, LVS, extraction and builds |
-| lofas, dwa_logic and dwa_flow | 2 | 3.3 | 3.8 | 2.7 | 10 |
-| every configuration, ota1_loop and ota2_loop | 12 | 2.5 | 18.3 | 7.3 | 6 |
-| lofas, bias_start | 6 | 0.3 | 1.5 | 1.1 | 1 |
+| modulator, with the model's dc runs | 6 | 13.2 | 73.6 | 47.7 | 55 |
+| sampler, in lofas and lofas_boot | 9 | 13.7 | 60.8 | 44.2 | 20 |
+| int1_step, in lofas and lofas_dac | 6 | 11.4 | 45.6 | 30.5 | 18 |
+| coefficients | 3 | 10.3 | 29.6 | 29.6 | 18 |
+| model_spectrum | 7 | 3.6 | 22.8 | 22.5 | 30 |
+| quantizer | 36 | 0.6 | 16.1 | 14.1 | 28 |
+| fault reruns | 8 | 3.1 | 6.3 | 6.3 | 14, with DRC, LVS, extraction and builds |
+| y_settle | 3 | 2.0 | 5.9 | 5.9 | |
+| ota1_loop and ota2_loop, every configuration | 12 | 2.0 | 10.5 | 5.4 | 6 |
+| dwa_flow and dwa_logic | 2 | 1.9 | 2.1 | 2.1 | 10 |
+| bias_start | 6 | 0.3 | 1.4 | 0.9 | 1 |
 
-The modulator's own analysis takes about 8.8 CPU minutes a run with xtrtol at 7 against about 18 before, measured with the three corners side by side, two inputs each (doc/notes.rst); the model's parameter decks and its dc runs add about 1.5. The sampler, the coefficients and int1_step are the furthest over the plan. Measured alone at slow, int1_step took 2.3 CPU minutes against 7.0 for the deck it replaced, so the estimate above carries much of the machine's contention. Cutting further needs work that was not done: the bootstrapped switch's own extraction with merged fingers (the sampler's time steps are set by its clock edges, and signoff's extraction makes each finger a device), a coefficients run without its separate warm-up, and fewer devices in the modulator's comparators.
+The decks that set the time were changed and judged on their own figures (doc/notes.rst): the sampler takes a 2 ns step limit, y_settle 1 ns, the quantizer and the model's trip deck reltol 1e-3, the coefficients reltol 3e-4, and the modulator xtrtol 20 with a 2 ns step limit. The model is verilated once (`make model`), each leaf's configuration runs one job at a time beside lofas, and the extraction of lofas_ota1 is written in a fixed order, so two runs of one commit simulate the same netlist. What is left over the goals: the first 12 minutes ran about 20 processes on 8 cores (lofas's eight runs, two at a time in each leaf's configuration, and the four DRC runs), and signoff starts the rows of lofas.limits.toml before the project's own, so the three coefficient runs started 18 minutes into lofas's spec check and ran alone for their last 5 minutes, with the fault reruns 3 minutes after them. Measured side by side on this machine, one run costs about 475 CPU seconds for the modulator at typical, 485 for the coefficients at slow, 217 for the sampler at slow, 270 for int1_step at slow, 190 for model_spectrum at typical and 35 for a quantizer run. The per-bench decks' own cost, not the order, is what the next attempt has to cut, and both goals stay in signoff/pending.
 
 ## Use
 
