@@ -708,11 +708,11 @@ proc replay::run {kind arguments} {
     return $failed
 }
 
-# the bench's own output of a corner's run, by signoff's folder for it
-proc replay::output {corner {kind record}} {
-    set found [glob -nocomplain [file join [out_dir $corner $kind] spec replay * command.log]]
+# the text of the one file that pattern finds under a corner's run folder
+proc replay::only_file {corner kind pattern what} {
+    set found [glob -nocomplain [file join [out_dir $corner $kind] spec replay * $pattern]]
     if {[llength $found] != 1} {
-        error "[llength $found] bench logs under [out_dir $corner $kind]"
+        error "[llength $found] $what under [out_dir $corner $kind]"
     }
     set channel [open [lindex $found 0] r]
     set text [read $channel]
@@ -720,16 +720,14 @@ proc replay::output {corner {kind record}} {
     return $text
 }
 
+# the bench's own output of a corner's run, by signoff's folder for it
+proc replay::output {corner {kind record}} {
+    return [only_file $corner $kind command.log "bench logs"]
+}
+
 # the transistor record of a corner's run
 proc replay::record_log {corner} {
-    set found [glob -nocomplain [file join [out_dir $corner] spec replay * replay.log]]
-    if {[llength $found] != 1} {
-        error "[llength $found] transistor records under [out_dir $corner]"
-    }
-    set channel [open [lindex $found 0] r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [only_file $corner record replay.log "transistor records"]
 }
 
 # "name = number" lines as a dict
