@@ -150,8 +150,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - E8
      - note
      - The tolerance record of D7 compared reltol alone, because trtol was forced to 1 in both runs.
-     - The bench deck now runs at reltol 5e-3 with xtrtol 7, and make tolerance compares it with a run at reltol 1e-3 and the forced trtol of 1.
-     - make tolerance and its record in doc/notes.rst (commit 1129e42, typical: the means at +0.5 and -0.5 two and one code steps apart)
+     - The bench deck ran at reltol 5e-3 with xtrtol 7, and make tolerance compared it with a run at reltol 1e-3 and the forced trtol of 1. It now runs xtrtol 20 with a 2 ns step limit, whose means were compared with the xtrtol 7 deck's sign-off run at every corner and both inputs, all within one code step; make tolerance was not run again on the new deck.
+     - make tolerance and its record in doc/notes.rst (commit 1129e42, typical: the means at +0.5 and -0.5 two and one code steps apart), and the record of the xtrtol 20 runs (doc/notes.rst, Tolerances and step limits for run time)
    * - E9
      - serious
      - y was still settling when the latches decided: at slow up to 32 mV short (0.37 of a threshold step) in transistor runs with a sine, and the coefficients bench, which carried no quantizer on y, saw y settled.
