@@ -185,7 +185,7 @@ proc datasheet::read_status {} {
 }
 
 # what the curves take from the run: the model's parameters, its figures,
-# its corner and the model it built
+# its corner and the model
 proc datasheet::run_results {} {
     set dir [sample_dir]
     set log [file join $dir command.log]
@@ -198,10 +198,8 @@ proc datasheet::run_results {} {
             spur_scaled_from_pattern} {
         figure $figures $name
     }
-    set executable [file join $dir model obj lofas_model]
-    if {![file executable $executable]} {
-        error "the run left no model at $executable"
-    }
+    # the model that the run took: make model's, or its own build
+    set executable [model::build $dir]
     return [dict create dir $dir figures $figures executable $executable \
         params [read_params [file join $dir low.params]] \
         corner [corner_of [slurp [file join $dir header.spice]]]]
