@@ -97,7 +97,8 @@ plots:
 # every configuration side by side, each verdict printed whole after all end
 CONFIGS := $(notdir $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-# lofas takes every core, and each leaf's few runs go one at a time beside it
+# lofas takes every core, and each leaf's configuration one (signoff then
+# still runs two of its runs at a time)
 CORES := $(shell nproc)
 
 signoff: cosim layout model

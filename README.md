@@ -128,7 +128,7 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 The sign-off run above took 35.2 minutes of wall time (10:50:32 to 11:25:46) and 200.6 CPU minutes (198.5 user, 2.1 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
 
-The split below is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It leaves out the leaves' KLayout DRC runs, which signoff timed at 773 s (lofas_boot), 685 s (lofas_dac), 80 s (lofas_ota1) and 72 s (lofas_cmfb1) beside the benches, so it adds up to 209 minutes against the 200.6 measured. The plan's figures are those of the design review's CPU budget.
+The split below is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It adds up to 209 minutes against the 200.6 measured, because the machine also ran the builds, the extractions and the leaves' DRC. KLayout's own logs give 3 to 18 s for each of the three DRC decks of a leaf; signoff's 773 and 685 s for the DRC of lofas_boot and lofas_dac include the time that the check waited for its configuration's one job slot. The plan's figures are those of the design review's CPU budget.
 
 | Bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ The split below is an estimate from each run folder's file times, where a second
 | dwa_flow and dwa_logic | 2 | 1.9 | 2.1 | 2.1 | 10 |
 | bias_start | 6 | 0.3 | 1.4 | 0.9 | 1 |
 
-The decks that set the time were changed and judged on their own figures (doc/notes.rst): the sampler takes a 2 ns step limit, y_settle 1 ns, the quantizer and the model's trip deck reltol 1e-3, the coefficients reltol 3e-4, and the modulator xtrtol 20 with a 2 ns step limit. The model is verilated once (`make model`), each leaf's configuration runs one job at a time beside lofas, and the extraction of lofas_ota1 is written in a fixed order, so two runs of one commit simulate the same netlist. What is left over the goals: the first 12 minutes ran about 20 processes on 8 cores (lofas's eight runs, two at a time in each leaf's configuration, and the four DRC runs), and signoff starts the rows of lofas.limits.toml before the project's own, so the three coefficient runs started 18 minutes into lofas's spec check and ran alone for their last 5 minutes, with the fault reruns 3 minutes after them. Measured side by side on this machine, one run costs about 475 CPU seconds for the modulator at typical, 485 for the coefficients at slow, 217 for the sampler at slow, 270 for int1_step at slow, 190 for model_spectrum at typical and 35 for a quantizer run. The per-bench decks' own cost, not the order, is what the next attempt has to cut, and both goals stay in signoff/pending.
+The decks that set the time were changed and judged on their own figures (doc/notes.rst): the sampler takes a 2 ns step limit, y_settle 1 ns, the quantizer and the model's trip deck reltol 1e-3, the coefficients reltol 3e-4, and the modulator xtrtol 20 with a 2 ns step limit. The model is verilated once (`make model`), each leaf's configuration runs with one core (`-j 1`) beside lofas, and the extraction of lofas_ota1 is written in a fixed order, so two runs of one commit simulate the same netlist. What is left over the goals: the first 12 minutes ran about 16 processes on 8 cores (lofas's eight runs and two at a time in each leaf's configuration), and signoff starts the rows of lofas.limits.toml before the project's own, so the three coefficient runs started 18 minutes into lofas's spec check and ran alone for their last 5 minutes, with the fault reruns 3 minutes after them. Measured side by side on this machine, one run costs about 475 CPU seconds for the modulator at typical, 485 for the coefficients at slow, 217 for the sampler at slow, 270 for int1_step at slow, 190 for model_spectrum at typical and 35 for a quantizer run. The per-bench decks' own cost, not the order, is what the next attempt has to cut, and both goals stay in signoff/pending.
 
 ## Use
 
@@ -152,7 +152,7 @@ The project needs the `signoff` command, which judges every row against the lock
 
     make sim        # builds the logic, the layouts and the model, simulates the modulator at typical, dc_in = +-0.5
     make test       # the Tcl measurement tests, then every configuration in signoff/ side by side (lofas on
-                    # every core, each leaf one run at a time), after make model
+                    # every core, each leaf with one), after make model
 
 Runs outside CI, each recorded in doc/:
 
