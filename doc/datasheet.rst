@@ -112,7 +112,7 @@ The sampler's stress figure, pair_ratio, is the largest voltage between the gate
 Limitations
 -----------
 
-- Below about -65 dBFS the loop settles into a fixed alternation of two codes that carries none of the input, in the model and in the ideal loop equations alike (doc/sndr_sweep.rst). The resonator leaves the loop filter without a pole at dc. Small tones of the vibration channel need dither or a loop filter with a pole at dc. No transistor run has been made at such levels.
+- The model passes the tone at every level of the sweep down to -80 dBFS (doc/sndr_sweep.rst), but the ideal loop equations without noise settle below about -65 dBFS into a fixed alternation of two codes that carries none of the input, and so did the model before its second integrator's leak and held charges were mended. The resonator leaves the loop filter without a pole at dc. Which change ended the alternation in the model was not examined, and no transistor run has been made at such levels, so inputs below -65 dBFS are not characterised.
 - The noise in the model is an estimate: ngspice has no periodic noise analysis, and the sampled variance of each phase is integrated from .noise.
 - At slow the second integrator's output is 0.16 of a threshold step short of its settled value when the latches decide, for the largest in-range step (0.009 at typical). The model carries this through its settling term for the second amplifier.
 - At the draw's unit mismatch no tone of plain DWA stands clear of the noise at -40 dBFS, so pseudo DWA shows no gain over it there (the stretch aim of 10 dB is missed); the gain shows only at a unit mismatch scaled up until plain DWA's tones stand clear (figures above).

@@ -292,7 +292,7 @@ Model's one-step error of y over a tenth of an LSB in the replay
 
 Loop dead zone at small inputs
   Cause: with the resonator the loop filter has no pole at dc, and the model's output below about -65 dBFS settles into a fixed alternation of codes 3 and 4 that carries none of the input (doc/sndr_sweep.rst: the tone reads 50 dB low at -70 dBFS and is gone at -75 dBFS). The ideal loop equations alone, without noise, do the same, and the model's sampled noise (about 290 uV rms) does not break the cycle out; ten times that noise does.
-  Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made.
+  Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made. With the model of commit ece9491 (C2's share of OTA2's leak, the held charges of p2's switches) the sweep of commit ec6fecc passes the tone down to -80 dBFS (SNDR -7.5 dB there); which of those changes ended the alternation was not examined.
 
 CI within its budget
 --------------------

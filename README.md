@@ -103,7 +103,7 @@ The drawn leaves' own configurations, each on its extracted leaf with the other 
 
 int1_step now holds p1 through its idle periods and starts with code 5, so x1 swings about zero and y stays in its range (doc/notes.rst); the figures rose by about 1 ns at slow, and lofas_dac's settling at fast, 13.1 ns with the old start, reads 4.5 ns.
 
-The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 283 to 285 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. Below about -65 dBFS the loop settles into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
+The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 283 to 285 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. With the model of this build the tone passes at every level of the sweep down to -80 dBFS; the model before it, and the ideal loop equations without noise, settled below about -65 dBFS into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
 
 The sampler bench also prints the largest gate-bulk and drain-bulk voltages over the supply, which the stress row does not count: 1.54, 1.65 and 1.46 (gate-bulk, 1.2 Vpp, typical, slow, fast), with the cascode's drain junction at the same value. Under inversion the channel screens the gate oxide from the bulk.
 
