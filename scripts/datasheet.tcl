@@ -26,22 +26,6 @@ proc datasheet::is_number {value} {
     return [records::is_number $value]
 }
 
-proc datasheet::slurp {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc datasheet::spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # the commit, marked when anything but this script's own output differs from it
 proc datasheet::commit {} {
     variable root
@@ -78,7 +62,7 @@ proc datasheet::sample_dir {} {
 proc datasheet::read_params {path} {
     set result [dict create]
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [records::text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq ""} {
@@ -159,7 +143,7 @@ proc datasheet::run_parameters {} {
     set out [run_dir]
     set command [list signoff sim $config $bench --corner $corner -j 3 --out [file join $runs datasheet_params]]
     set status [dict create command [join $command] commit [commit] started [timestamp]]
-    spill $out.run $status\n
+    records::write $out.run $status\n
     puts "parameters: [join $command]"
     cd $root
 
@@ -167,13 +151,13 @@ proc datasheet::run_parameters {} {
     set code [catch {exec {*}$command > $out.log 2>@1} message options]
     dict set status exit [expr {$code ? [lindex [dict get $options -errorcode] end] : 0}]
     dict set status finished [timestamp]
-    spill $out.run $status\n
+    records::write $out.run $status\n
     return $status
 }
 
 proc datasheet::read_status {} {
     set path [run_dir].run
-    set status [slurp $path]
+    set status [records::text $path]
     if {[catch {dict size $status}] || ![dict exists $status command] || ![dict exists $status commit]
         || ![dict exists $status started]} {
         error "unreadable run status $path"
@@ -189,7 +173,7 @@ proc datasheet::read_status {} {
 proc datasheet::run_results {} {
     set dir [sample_dir]
     set log [file join $dir command.log]
-    set text [slurp $log]
+    set text [records::text $log]
     if {[regexp -line {^model_spectrum: .*$} $text complaint]} {
         error "the parameter run failed: $complaint"
     }
@@ -202,7 +186,7 @@ proc datasheet::run_results {} {
     set executable [model::build $dir]
     return [dict create dir $dir figures $figures executable $executable \
         params [read_params [file join $dir low.params]] \
-        corner [corner_of [slurp [file join $dir header.spice]]]]
+        corner [corner_of [records::text [file join $dir header.spice]]]]
 }
 
 proc datasheet::amplitude {level} {
@@ -358,7 +342,7 @@ proc datasheet::read_table {path} {
     set seen [dict create]
     set inside 0
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [records::text $path] \n] {
         incr number
         if {[string trim $line] eq ".. csv-table::"} {
             set inside 1
@@ -403,7 +387,7 @@ proc datasheet::sweep {} {
     file mkdir $dir
     set rows [sweep_levels $results $dir]
 
-    spill [file join $root $table] [table_text $rows $status [dict get $results corner]]
+    records::write [file join $root $table] [table_text $rows $status [dict get $results corner]]
     set failed [llength [lsearch -all -index 1 $rows failed]]
     set point [lsearch -exact -inline -index 0 $rows -3]
     if {[llength [measured [list $point]]] > 0} {
@@ -418,7 +402,7 @@ proc datasheet::gnuplot {script path} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed (Debian package gnuplot-nox)"
     }
-    spill $path.gp $script
+    records::write $path.gp $script
     file delete $path
     if {[catch {exec gnuplot $path.gp 2>@1} output] || [string trim $output] ne ""} {
         error "gnuplot failed on $path.gp: [string trim $output]"
@@ -478,7 +462,7 @@ proc datasheet::plot_sweep {rows corner out} {
         set lowest [expr {min($lowest, [lindex $row 2])}]
     }
     set bottom [expr {10 * floor($lowest / 10.0) - 10}]
-    spill $data [join $lines \n]\n
+    records::write $data [join $lines \n]\n
     set title "Model SNDR against input level, [corner_words $corner]\npeak $best dB at $where dBFS"
     set none [lmap row [lsearch -all -inline -index 1 $rows none] {lindex $row 0}]
     if {[llength $none] > 0} {
@@ -607,7 +591,7 @@ proc datasheet::plots {} {
     foreach failure $failures {
         lappend lines "" "not made: $failure"
     }
-    spill [file join $folder README] [join $lines \n]\n
+    records::write [file join $folder README] [join $lines \n]\n
     foreach failure $failures {
         puts stderr "datasheet: $failure"
     }

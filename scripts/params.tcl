@@ -45,18 +45,28 @@ proc params::number {value what} {
     return [expr {double($value)}]
 }
 
+# the fields after keyword of every "keyword ..." line of a log, each line
+# exactly width words long
+proc params::keyed_lines {log keyword width what} {
+    set result {}
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {![string match "$keyword *" $line]} {
+            continue
+        }
+        if {[llength $line] != $width} {
+            error "garbled $what line: $line"
+        }
+        lappend result [lrange $line 1 end]
+    }
+    return $result
+}
+
 # "cap DRIVEN HELD FF" lines as a dict DRIVEN HELD -> fF
 proc params::read_caps {log} {
     set caps [dict create]
-    foreach line [split $log \n] {
-        set line [string trim $line]
-        if {![string match "cap *" $line]} {
-            continue
-        }
-        if {[llength $line] != 4} {
-            error "garbled capacitance line: $line"
-        }
-        lassign $line - driven held value
+    foreach fields [keyed_lines $log cap 4 capacitance] {
+        lassign $fields driven held value
         if {[dict exists $caps $driven $held]} {
             error "capacitance $driven $held appears twice"
         }
@@ -127,15 +137,8 @@ proc params::capacitors {caps} {
 # cf1's floating plate keep of x1 when p2's switches open
 proc params::read_holds {log} {
     set result [dict create]
-    foreach line [split $log \n] {
-        set line [string trim $line]
-        if {![string match "hold *" $line]} {
-            continue
-        }
-        if {[llength $line] != 3} {
-            error "garbled hold line: $line"
-        }
-        lassign $line - name value
+    foreach fields [keyed_lines $log hold 3 hold] {
+        lassign $fields name value
         set value [number $value "hold gain of $name"]
         if {$value < 0.5 || $value > 1.5} {
             error "hold gain of $name reads $value"
@@ -225,15 +228,7 @@ proc params::delay {samples} {
     variable sampler_first_edge
     variable sampler_period
     set count [llength $samples]
-    set real 0.0
-    set imaginary 0.0
-    set k 0
-    foreach value $samples {
-        set angle [expr {2 * acos(-1) * $k / $count}]
-        set real [expr {$real + $value * cos($angle)}]
-        set imaginary [expr {$imaginary - $value * sin($angle)}]
-        incr k
-    }
+    lassign [lindex [math::fourier::dft $samples] 1] real imaginary
     if {hypot($real, $imaginary) == 0} {
         error "the sampler's record holds no tone"
     }

@@ -2,16 +2,27 @@
 
 namespace eval records {}
 
-# every non-empty line as a list of numbers, all lines of width numbers when
-# width is given; nan, inf and anything else unparsed fail
-proc records::numbers {path {width ""}} {
+# a whole file as text; a missing file fails
+proc records::text {path} {
     if {![file exists $path]} {
         error "no file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
+proc records::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# every non-empty line as a list of numbers, all lines of width numbers when
+# width is given; nan, inf and anything else unparsed fail
+proc records::numbers {path {width ""}} {
+    set text [text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {

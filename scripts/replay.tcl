@@ -614,19 +614,6 @@ proc replay::out_dir {corner {kind record}} {
     return [file join $root $runs replay_$corner]
 }
 
-proc replay::read_status {path} {
-    set channel [open $path r]
-    set status [read $channel]
-    close $channel
-    return $status
-}
-
-proc replay::write_status {path status} {
-    set channel [open $path w]
-    puts $channel $status
-    close $channel
-}
-
 # one corner: signoff sim into its own folder, its output and status beside
 # it. A parameter run names the record's commit and the circuit files that
 # differ from it
@@ -647,12 +634,12 @@ proc replay::job {kind corner ats} {
     set status [dict create corner $corner command [join $command] commit [commit] \
         started [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]]
     if {$kind eq "params"} {
-        set record [read_status [out_dir $corner].run]
+        set record [records::text [out_dir $corner].run]
         set record_commit [lindex [dict get $record commit] 0]
         dict set status record_commit $record_commit
         dict set status cells_changed [cells_changed $record_commit]
     }
-    write_status $out.run $status
+    records::write $out.run $status\n
 
     set code [catch {exec {*}$command > $out.log 2>@1} message options]
     if {$code} {
@@ -662,7 +649,7 @@ proc replay::job {kind corner ats} {
     }
     dict set status exit $exit
     dict set status finished [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]
-    write_status $out.run $status
+    records::write $out.run $status\n
 }
 
 proc replay::run {kind arguments} {
@@ -714,10 +701,7 @@ proc replay::only_file {corner kind pattern what} {
     if {[llength $found] != 1} {
         error "[llength $found] $what under [out_dir $corner $kind]"
     }
-    set channel [open [lindex $found 0] r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [records::text [lindex $found 0]]
 }
 
 # the bench's own output of a corner's run, by signoff's folder for it
@@ -751,7 +735,7 @@ proc replay::summary {corner {kind record}} {
     if {![file exists $path]} {
         return [list "not run" {} {}]
     }
-    set status [read_status $path]
+    set status [records::text $path]
     if {[catch {dict size $status}] || ![dict exists $status command] || ![dict exists $status started]} {
         return [list "failed: unreadable status file $path" {} {}]
     }

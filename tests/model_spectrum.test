@@ -36,12 +36,6 @@ proc with_count {count body} {
     return $result
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # sourced or run
 
@@ -73,7 +67,7 @@ test spectrum-round-trip {half of full scale squared reads 0 dBFS, a tenth of it
         model_spectrum::write_spectrum $path {0.5 0.05 0.005 0.5 0.05}
         model_spectrum::check_spectrum $path
     }
-    set text [slurp $path]
+    set text [records::text $path]
     file delete $path
     set text
 } -result "# frequency_hz power_dbfs\n0.0 0.00\n2500000.0 -10.00\n5000000.0 -20.00\n7500000.0 0.00\n10000000.0 -10.00\n"
@@ -96,7 +90,7 @@ test spectrum-header {a spectrum without its header fails} -body {
 
 test spectrum-garbled {a garbled bin fails} -body {
     set path [spectrum_file garbled.txt 64]
-    set text [string map {"312500.0 -100.00" "312500.0 -1oo"} [slurp $path]]
+    set text [string map {"312500.0 -100.00" "312500.0 -1oo"} [records::text $path]]
     with_count 64 {model_spectrum::check_spectrum [makeFile $text garbled.txt]}
 } -returnCodes error -match glob -result {*line 3 is not a frequency and a level: 312500.0 -1oo}
 
