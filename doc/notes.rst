@@ -320,7 +320,7 @@ Tolerances and step limits for run time
 
 Coefficient runs last in the sign-off run
   Cause: signoff starts runs in the order of the rows, and the coefficients bench's rows, being the project's own, came after every locked row. In the sign-off run of commit 2d005aa its three runs, the longest after the modulator's, started 26 minutes after lofas's first run and ended the spec check 16.5 minutes later.
-  Tried: the ten rows in a file of their own, included ahead of the locked limits. signoff still starts the rows of the configuration's own NAME.limits.toml first (a test configuration of two command benches showed it), and the sign-off run of commit 82bc3f8 started the modulator first as before. The rows stay in signoff/rows/coefficients.toml, which that run used.
+  Tried: the ten rows in a file of their own, included ahead of the locked limits. signoff still starts the rows of the configuration's own NAME.limits.toml first (a test configuration of two command benches showed it), and the sign-off run of commit 82bc3f8 started the modulator first as before. The rows went back into lofas.toml, since the file of their own changed nothing.
   Fix: none for the order. Each leaf's configuration runs with one core beside lofas (``make signoff``, ``-j 1``, under which signoff still runs two of its runs at a time), so the machine is shared by about 16 runs at the start instead of 20, and the coefficient runs are shorter (reltol 3e-4, above): 9.0 to 10.3 minutes of wall time each in the sign-off run of commit 82bc3f8 against 13.3 to 16.6 before, both under load.
 
 Layout
