@@ -53,7 +53,7 @@ The corners of the results below are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V
 Results
 -------
 
-The figures come from the sign-off run of commit 82bc3f8 (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
+The figures come from the sign-off run of commit a999000 (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
 
 .. csv-table::
    :header: "Figure", "Limit", "Typical", "Slow", "Fast", "From"

@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - E1
      - serious
      - CI cost. A fresh clone of commit 1249a27 took 272 CPU minutes and 45 minutes of wall time against 200 and 30, before any model, logic or flow bench existed. The modulator deck's trtol of 20 never applied, because ngspice forces trtol to 1 in a deck with XSPICE devices.
-     - The modulator deck sets xtrtol to 20 with a 2 ns step limit, judged on the 64-cycle means at every corner and both inputs; the sampler and y_settle take coarser step limits, the quantizer and the model's trip deck reltol 1e-3 and the coefficients reltol 3e-4, each judged on its own figures (doc/notes.rst). The model is verilated once, its parameters come from short decks, the model fault is aimed at a row of one run, and each leaf's configuration runs with one core beside lofas. The sign-off run of commit 82bc3f8 took 200.6 CPU minutes and 35.2 minutes of wall time: both goals are still missed, and the row stays in signoff/pending.
+     - The modulator deck sets xtrtol to 20 with a 2 ns step limit, judged on the 64-cycle means at every corner and both inputs; the sampler and y_settle take coarser step limits, the quantizer and the model's trip deck reltol 1e-3 and the coefficients reltol 3e-4, each judged on its own figures (doc/notes.rst). The model is verilated once, its parameters come from short decks, the model fault is aimed at a row of one run, and each leaf's configuration runs with one core beside lofas. The sign-off runs of commits 82bc3f8 and a999000 took 200.6 and 210.7 CPU minutes and 35.2 and 37.4 minutes of wall time: both goals are still missed, and the row stays in signoff/pending.
      - the CPU line that make signoff prints, and the run-time table of the README
    * - E2
      - moderate

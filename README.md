@@ -58,7 +58,7 @@ The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 82bc3f8, beside ../shared, from 10:50:32 to 11:25:46 on 2026-12-21 with nothing else on the machine, which exited 0. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit a999000, beside ../shared, from 11:41:56 to 12:19:20 on 2026-12-21 with nothing else on the machine, which exited 0. A run of commit 82bc3f8 an hour earlier, whose circuits and benches are the same, gave every figure below to the last digit printed. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
 
 | Row | Limit | Typical | Slow | Fast | From | Status |
 |---|---|---|---|---|---|---|
@@ -126,9 +126,9 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 ### Run times
 
-The sign-off run above took 35.2 minutes of wall time (10:50:32 to 11:25:46) and 200.6 CPU minutes (198.5 user, 2.1 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are missed: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
+The sign-off run of commit a999000 took 37.4 minutes of wall time (11:41:56 to 12:19:20) and 210.7 CPU minutes in all (208.5 user, 2.2 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. The run of commit 82bc3f8, with the same circuits and benches, took 35.2 minutes of wall time (10:50:32 to 11:25:46) and 200.6 CPU minutes in all (198.5 user, 2.1 system). Both goals are missed in both runs: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
 
-The split below is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It adds up to 209 minutes against the 200.6 measured, because the machine also ran the builds, the extractions and the leaves' DRC. KLayout's own logs give 3 to 18 s for each of the three DRC decks of a leaf; signoff's 773 and 685 s for the DRC of lofas_boot and lofas_dac include the time that the check waited for its configuration's one job slot. The plan's figures are those of the design review's CPU budget.
+The split below, for the run of commit 82bc3f8, is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It adds up to 209 minutes against the 200.6 measured, because the machine also ran the builds, the extractions and the leaves' DRC. KLayout's own logs give 3 to 18 s for each of the three DRC decks of a leaf; signoff's 773 and 685 s for the DRC of lofas_boot and lofas_dac include the time that the check waited for its configuration's one job slot. The plan's figures are those of the design review's CPU budget.
 
 | Bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
 |---|---|---|---|---|---|
