@@ -1,6 +1,8 @@
-* first integrator, largest dac step (code 7 then code 0)
+* first integrator, largest dac step both ways (code 0 after code 7, then code 7 after code 0)
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
+.include ../cells/lofas_quant.spice
+.include ../cells/lofas_cmp.spice
 .include ../cells/lofas_tgate.spice
 .include ../cells/lofas_clk.spice
 .include ../cells/lofas_bias.spice
@@ -17,6 +19,9 @@
 .param edge = 200p
 .param idle = 8
 .param cycles = 23
+.param hold = 150n
+* the second measured cycle starts where the first would have ended, plus the hold
+.param second = {(idle + cycles + 1) * period + hold - 22.8n}
 
 * the supply ramps from zero and the run starts from the stated charges
 * below (uic), since the clocked core has no operating point; the clocks
@@ -35,18 +40,23 @@ rinn inn_src inn 50
 
 * p1 is held through the idle periods, so the integrator rests in its p1
 * loop instead of drifting open. 23 cycles of p1 and p2 follow, so that the
-* summing nodes' common mode nears the level that the switch charge sets,
-* then the measured p2 is held for 150 ns so that the final value is taken
-* after x1 has stopped moving
+* summing nodes' common mode nears the level that the switch charge sets.
+* The p2 of cycle 23 (code 0, x1 rising) is held for 150 ns, so that the
+* final value is taken after x1 has stopped moving; one more cycle follows
+* (code 7, x1 falling) with its p2 held the same way
 vck1 ck1_run 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 22.8n {period} {cycles + 1})
 vck1d ck1d_run 0 pulse(0 {vdd} {idle * period + 2n} {edge} {edge} 23.5n {period} {cycles + 1})
-vhold hold 0 pwl(0 {vdd} {idle * period + 10n} {vdd} {idle * period + 10n + edge} 0)
-bck1 ck1_src 0 v = max(v(ck1_run), v(hold))
-bck1d ck1d_src 0 v = max(v(ck1d_run), v(hold))
+vck1s ck1_second 0 pulse(0 {vdd} {second + 2n} {edge} {edge} 22.8n {period} 1)
+vck1ds ck1d_second 0 pulse(0 {vdd} {second + 2n} {edge} {edge} 23.5n {period} 1)
+vhold idle_hold 0 pwl(0 {vdd} {idle * period + 10n} {vdd} {idle * period + 10n + edge} 0)
+bck1 ck1_src 0 v = max(max(v(ck1_run), v(idle_hold)), v(ck1_second))
+bck1d ck1d_src 0 v = max(max(v(ck1d_run), v(idle_hold)), v(ck1d_second))
 vck2 ck2_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 22.8n {period} {cycles})
 vck2d ck2d_run 0 pulse(0 {vdd} {idle * period + 27n} {edge} {edge} 23.5n {period} {cycles})
-vck2x ck2_src ck2_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} 150n {10 * period} 1)
-vck2dx ck2d_src ck2d_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} 150.7n {10 * period} 1)
+vck2x ck2_first ck2_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} {hold} {10 * period} 1)
+vck2dx ck2d_first ck2d_run pulse(0 {vdd} {(idle + cycles) * period + 27n} {edge} {edge} {hold + 0.7n} {10 * period} 1)
+vck2y ck2_src ck2_first pulse(0 {vdd} {second + 27n} {edge} {edge} {hold} {10 * period} 1)
+vck2dy ck2d_src ck2d_first pulse(0 {vdd} {second + 27n} {edge} {edge} {hold + 0.7n} {10 * period} 1)
 rck1 ck1_src ck1 50
 rck1d ck1d_src ck1d 50
 rck2 ck2_src ck2 50
@@ -54,12 +64,15 @@ rck2d ck2d_src ck2d 50
 xclk vdd 0 ck1 ck1d ck2 ck2d p1 p1b p1d p1db p2 p2b p2d p2db lofas_clk
 
 * every unit selected in even cycles, none in odd ones, changing in p1;
-* the last code 7 is in the cycle before the measured one, which carries code 0.
+* the last code 7 is in the cycle before the first measured one, which carries
+* code 0, and the second measured cycle carries code 7 again.
 * The first selecting cycle carries code 5, so x1 swings about zero and y
 * stays in its range; from a full first step x1 swung between -0.3 and 0 V,
 * y ran into its rail, and the figure moved with the number of cycles
-vsel sel_src 0 pulse(0 {vdd} {idle * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles + 1) / 2})
-vsel56 sel56_src 0 pulse(0 {vdd} {(idle + 2) * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles - 1) / 2})
+vsel sel_run 0 pulse(0 {vdd} {idle * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles + 1) / 2})
+vsel56 sel56_run 0 pulse(0 {vdd} {(idle + 2) * period + 7n} {edge} {edge} {period - edge} {2 * period} {(cycles - 1) / 2})
+vsels sel_src sel_run pwl(0 0 {second + 7n} 0 {second + 7n + edge} {vdd})
+vsel56s sel56_src sel56_run pwl(0 0 {second + 7n} 0 {second + 7n + edge} {vdd})
 rsel sel_src sel 2k
 rsel56 sel56_src sel56 2k
 xdrv vdd 0 sel sel sel sel sel sel56 sel56 p2 p2b
@@ -74,12 +87,19 @@ xint1 vdd 0 inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p1d p1db p2 p
 + dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6
 + nbias ncas pbias pcas s1p s1n s1p s1n cm1 cm1 o1p o1n lofas_int1
 
-* ladder for vcm, as in the core
-xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
-
-* next stage as the load
+* next stage as the load, and the quantizer on y as in the core, with vcm
+* from its ladder and each th on one logic input pin
 xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias pcas
 + s2p s2n s2p s2n cm2 cm2 lofas_int2
+xquant vdd 0 yp yn vrefp vrefn vrefp p1 p1b p1d p1db p2 p2b th0 th1 th2 th3 th4 th5 th6 vcm
++ lofas_quant
+cth0 th0 0 5f
+cth1 th1 0 5f
+cth2 th2 0 5f
+cth3 th3 0 5f
+cth4 th4 0 5f
+cth5 th5 0 5f
+cth6 th6 0 5f
 
 * stated start: every plate that floats while the clocks are off begins with
 * no differential charge
@@ -91,7 +111,7 @@ xint2 vdd 0 x1p x1n yp yn vcm vcmi vcmo p1 p1b p1d p1db p2 p2b nbias ncas pbias 
 + v(xint2.c2bp)=0.5 v(xint2.c2bn)=0.5
 
 .csparam start = {(idle + cycles) * period - 10n}
-.csparam stop_time = {(idle + cycles) * period + 170n}
+.csparam stop_time = {second + 27n + hold - 10n}
 .csparam t_mid = {(idle + cycles) * period + 22n}
 
 .option method=gear
@@ -100,8 +120,8 @@ set num_threads=1
 save v(x1p) v(x1n) v(ck2) v(s1p) v(xint1.xota.tail) v(vdd)
 tran 0.1n $&stop_time $&start 0.5n uic
 
-* x1 and the bench's ck2 from just before the measured p2 to the end of the
-* held phase; scripts/int1_step_post.tcl finds the step and its settling
+* x1 and the bench's ck2 from just before the first measured p2 to the end
+* of the second; scripts/int1_step_post.tcl finds each step and its settling
 let x1 = v(x1p) - v(x1n)
 let ck2 = v(ck2)
 wrdata int1_step_x1.txt x1 ck2

@@ -6,14 +6,21 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set path [file join $env(SIGNOFF_DIR) int1_step_x1.txt]
 
-# 0.1% band; the last 10 ns of the record, inside the 150 ns phase, give the settled value
+# 0.1% band; the last 10 ns of each held phase (150 ns in the bench) give
+# its settled value, and a phase under 100 ns is not a held one
 if {[catch {
     lassign [settling::read_pairs $path] signal clock
-    set result [settling::measure $signal $clock 1e-3 10e-9]
+    set worst [settling::worst_each_way [settling::measure $signal $clock 1e-3 10e-9 100e-9]]
 } message]} {
     puts stderr "int1_step_post: $message"
     exit 1
 }
 
-puts [format "settle_ns = %.3f" [expr {[dict get $result settle] * 1e9}]]
-puts [format "step_mv = %.2f" [expr {[dict get $result step] * 1e3}]]
+set rise [dict get $worst rise]
+set fall [dict get $worst fall]
+set settle [expr {max([dict get $rise settle], [dict get $fall settle])}]
+puts [format "settle_ns = %.3f" [expr {$settle * 1e9}]]
+puts [format "settle_rise_ns = %.3f" [expr {[dict get $rise settle] * 1e9}]]
+puts [format "settle_fall_ns = %.3f" [expr {[dict get $fall settle] * 1e9}]]
+puts [format "step_rise_mv = %.2f" [expr {[dict get $rise step] * 1e3}]]
+puts [format "step_fall_mv = %.2f" [expr {[dict get $fall step] * 1e3}]]

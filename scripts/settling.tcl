@@ -27,9 +27,9 @@ proc settling::read_pairs {path} {
     return [list $signal $clock]
 }
 
-# time of the first rising crossing of half the clock's swing; the clock must
-# stay high from there to the end, so the settled value is taken in one phase
-proc settling::rising_edge {clock} {
+# the held phases of the record: from each rising crossing of half the
+# clock's swing to the next falling one, or to the record's end
+proc settling::phases {clock} {
     set low Inf
     set high -Inf
     foreach point $clock {
@@ -41,26 +41,30 @@ proc settling::rising_edge {clock} {
         error "the clock never moves"
     }
     set half [expr {($low + $high) / 2.0}]
+
+    set phases {}
+    set rise ""
     lassign [lindex $clock 0] previous_time previous_value
     foreach point [lrange $clock 1 end] {
         lassign $point time value
+        set crossing [expr {$previous_value == $value ? $time :
+            $previous_time + ($half - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
         if {$previous_value < $half && $value >= $half} {
-            set edge [expr {$previous_time + ($half - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
-            break
+            set rise $crossing
+        } elseif {$previous_value >= $half && $value < $half && $rise ne ""} {
+            lappend phases [list $rise $crossing]
+            set rise ""
         }
         set previous_time $time
         set previous_value $value
     }
-    if {![info exists edge]} {
+    if {$rise ne ""} {
+        lappend phases [list $rise $previous_time]
+    }
+    if {[llength $phases] == 0} {
         error "the clock never rises through half its swing"
     }
-    foreach point $clock {
-        lassign $point time value
-        if {$time > $edge && $value < $half} {
-            error "the clock falls again before the record ends"
-        }
-    }
-    return $edge
+    return $phases
 }
 
 # linear interpolation of the signal at time t
@@ -83,25 +87,26 @@ proc settling::value_at {signal t} {
     error "time $t is after the last point"
 }
 
-# settling after the clock's first rising edge: the final value is the mean
-# of the last tail seconds, and the figure is the last time the error leaves
-# the band of fraction times the step, measured from the edge
-proc settling::measure {signal clock fraction tail} {
-    set start [rising_edge $clock]
+# settling in one held phase: the final value is the mean of the last tail
+# seconds before the phase ends, and the figure is the last time the error
+# leaves the band of fraction times the step, measured from the phase's start
+proc settling::measure_phase {signal start end fraction tail} {
     set before [value_at $signal $start]
-    set end [lindex $signal end 0]
     if {$end - $tail <= $start} {
-        error "the record ends too soon after the edge"
+        error "the phase ends too soon after its edge"
     }
 
     set sum 0.0
     set count 0
     foreach point $signal {
         lassign $point time value
-        if {$time >= $end - $tail} {
+        if {$time >= $end - $tail && $time <= $end} {
             set sum [expr {$sum + $value}]
             incr count
         }
+    }
+    if {$count == 0} {
+        error "no point in the last $tail s of the phase"
     }
     set final [expr {$sum / $count}]
     set step [expr {$final - $before}]
@@ -114,6 +119,9 @@ proc settling::measure {signal clock fraction tail} {
     lassign [lindex $signal 0] previous_time previous_value
     foreach point [lrange $signal 1 end] {
         lassign $point time value
+        if {$time > $end} {
+            break
+        }
         if {$time > $start} {
             set previous_error [expr {abs($previous_value - $final)}]
             set error [expr {abs($value - $final)}]
@@ -128,4 +136,36 @@ proc settling::measure {signal clock fraction tail} {
         set previous_value $value
     }
     return [dict create start $start step $step final $final settle [expr {$last - $start}]]
+}
+
+# the settling of every held phase in the record, each at least minimum
+# seconds long; a shorter phase would give a final value that still moves
+proc settling::measure {signal clock fraction tail minimum} {
+    set results {}
+    foreach phase [phases $clock] {
+        lassign $phase start end
+        if {$end - $start < $minimum} {
+            error [format "a phase at %.3g s lasts %.3g s, less than %.3g s" $start [expr {$end - $start}] $minimum]
+        }
+        lappend results [measure_phase $signal $start $end $fraction $tail]
+    }
+    return $results
+}
+
+# the slowest rising and the slowest falling step; the record must hold both
+proc settling::worst_each_way {results} {
+    set worst [dict create rise {} fall {}]
+    foreach result $results {
+        set way [expr {[dict get $result step] > 0 ? "rise" : "fall"}]
+        set kept [dict get $worst $way]
+        if {$kept eq "" || [dict get $result settle] > [dict get $kept settle]} {
+            dict set worst $way $result
+        }
+    }
+    foreach way {rise fall} {
+        if {[dict get $worst $way] eq ""} {
+            error "the record holds no [expr {$way eq "rise" ? "rising" : "falling"}] step"
+        }
+    }
+    return $worst
 }
