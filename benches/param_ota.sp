@@ -1,11 +1,13 @@
 * model parameters: each ota's dc gain and loop crossover in its integrator, phase 1 and phase 2
 .include ../cells/lofas_int1.spice
 .include ../cells/lofas_int2.spice
+.include ../cells/lofas_quant.spice
+.include ../cells/lofas_cmp.spice
 
 * both integrators as in the core, with the phases held at static levels:
 * ph1 ph1b ph1d ph1db ph2 ph2b are that state's phases, sel its dac code,
 * and each amplifier meets its network through probes outside
-.subckt state vdd vss vrefp vrefn vcm inp inn ph1 ph1b ph1d ph1db ph2 ph2b
+.subckt state vdd vss vrefp vrefn inp inn ph1 ph1b ph1d ph1db ph2 ph2b
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + sump sumn amp_sump amp_sumn outp outn s2p s2n amp_s2p amp_s2n yp yn
 
@@ -20,14 +22,17 @@ xint1 vdd vss inp inn yp yn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1b ph1d ph1d
 xint2 vdd vss x1p x1n yp yn vcm vcmi vcmo ph1 ph1b ph1d ph1db ph2 ph2b nbias ncas pbias pcas
 + s2p s2n amp_s2p amp_s2n cm2 cm2 lofas_int2
 
-* the seven comparators' inputs on each side of y, lumped as in the ota2
-* loop bench
-xqtp yp qp ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
-xqtn yn qn ph2 ph2b vdd vss lofas_tgate wn=42u wp=42u ng=7
-xqcp qp vcm cap_cmim w=26u l=26u
-xqcn qn vcm cap_cmim w=26u l=26u
-rqp qp vcm 10meg
-rqn qn vcm 10meg
+* the quantizer on y as in the core, vcm from its ladder, each th on one
+* logic input pin
+xquant vdd vss yp yn vrefp vrefn vrefp ph1 ph1b ph1d ph1db ph2 ph2b
++ th0 th1 th2 th3 th4 th5 th6 vcm lofas_quant
+cth0 th0 vss 5f
+cth1 th1 vss 5f
+cth2 th2 vss 5f
+cth3 th3 vss 5f
+cth4 th4 vss 5f
+cth5 th5 vss 5f
+cth6 th6 vss 5f
 
 * dc paths for nodes that only switched charge sets, poles below 5 kHz, and
 * a dc feedback path around each amplifier: without it an amplifier's
@@ -61,7 +66,6 @@ rrn vrn_src vrefn 50
 vin vin_src 0 {(vrefp + vrefn) / 2}
 rinp vin_src inp 50
 rinn vin_src inn 50
-xladder vrefp vrefn t4 t5 t6 vcm t8 t9 t10 0 lofas_ladder
 
 * phase levels, and code 4 for the dac in p2
 von on 0 {vdd}
@@ -69,13 +73,13 @@ voff off 0 0
 
 * phase 1 state; a static p1d leaves the bootstrap capacitors uncharged, so a
 * source across each holds the vdd that they carry through p1
-xph1 vdd 0 vrefp vrefn vcm inp inn on off on off off on on on on on off off off
+xph1 vdd 0 vrefp vrefn inp inn on off on off off on on on on on off off off
 + s1p_1 s1n_1 g1p_1 g1n_1 o1p_1 o1n_1 s2p_1 s2n_1 g2p_1 g2n_1 yp_1 yn_1 state
 vboostp xph1.xint1.xbootp.top xph1.xint1.xbootp.bottom {vdd}
 vboostn xph1.xint1.xbootn.top xph1.xint1.xbootn.bottom {vdd}
 
 * phase 2 state
-xph2 vdd 0 vrefp vrefn vcm inp inn off on off on on off on on on on off off off
+xph2 vdd 0 vrefp vrefn inp inn off on off on on off on on on on off off off
 + s1p_2 s1n_2 g1p_2 g1n_2 o1p_2 o1n_2 s2p_2 s2n_2 g2p_2 g2n_2 yp_2 yn_2 state
 
 * probes: series voltage and shunt current, differential in antiphase, one
@@ -96,6 +100,37 @@ vb2p g2p_2 s2p_2 dc 0 ac 0
 vb2n g2n_2 s2n_2 dc 0 ac 0 180
 ib2p 0 g2p_2 dc 0 ac 0
 ib2n 0 g2n_2 dc 0 ac 0 180
+
+* the quantizers' latches start from one side, and in the p2 state each
+* preamp gate, which p1 would reset to vb, has a dc path there
+.nodeset v(xph1.xquant.xc1.lp)=0 v(xph1.xquant.xc1.ln)={vdd} v(xph1.xquant.xc1.sb)={vdd} v(xph1.xquant.xc1.rb)={vdd} v(xph1.xquant.xc1.q)=0 v(xph1.xquant.xc1.qb)={vdd}
+.nodeset v(xph1.xquant.xc2.lp)=0 v(xph1.xquant.xc2.ln)={vdd} v(xph1.xquant.xc2.sb)={vdd} v(xph1.xquant.xc2.rb)={vdd} v(xph1.xquant.xc2.q)=0 v(xph1.xquant.xc2.qb)={vdd}
+.nodeset v(xph1.xquant.xc3.lp)=0 v(xph1.xquant.xc3.ln)={vdd} v(xph1.xquant.xc3.sb)={vdd} v(xph1.xquant.xc3.rb)={vdd} v(xph1.xquant.xc3.q)=0 v(xph1.xquant.xc3.qb)={vdd}
+.nodeset v(xph1.xquant.xc4.lp)=0 v(xph1.xquant.xc4.ln)={vdd} v(xph1.xquant.xc4.sb)={vdd} v(xph1.xquant.xc4.rb)={vdd} v(xph1.xquant.xc4.q)=0 v(xph1.xquant.xc4.qb)={vdd}
+.nodeset v(xph1.xquant.xc5.lp)=0 v(xph1.xquant.xc5.ln)={vdd} v(xph1.xquant.xc5.sb)={vdd} v(xph1.xquant.xc5.rb)={vdd} v(xph1.xquant.xc5.q)=0 v(xph1.xquant.xc5.qb)={vdd}
+.nodeset v(xph1.xquant.xc6.lp)=0 v(xph1.xquant.xc6.ln)={vdd} v(xph1.xquant.xc6.sb)={vdd} v(xph1.xquant.xc6.rb)={vdd} v(xph1.xquant.xc6.q)=0 v(xph1.xquant.xc6.qb)={vdd}
+.nodeset v(xph1.xquant.xc7.lp)=0 v(xph1.xquant.xc7.ln)={vdd} v(xph1.xquant.xc7.sb)={vdd} v(xph1.xquant.xc7.rb)={vdd} v(xph1.xquant.xc7.q)=0 v(xph1.xquant.xc7.qb)={vdd}
+.nodeset v(xph2.xquant.xc1.lp)=0 v(xph2.xquant.xc1.ln)={vdd} v(xph2.xquant.xc1.sb)={vdd} v(xph2.xquant.xc1.rb)={vdd} v(xph2.xquant.xc1.q)=0 v(xph2.xquant.xc1.qb)={vdd}
+.nodeset v(xph2.xquant.xc2.lp)=0 v(xph2.xquant.xc2.ln)={vdd} v(xph2.xquant.xc2.sb)={vdd} v(xph2.xquant.xc2.rb)={vdd} v(xph2.xquant.xc2.q)=0 v(xph2.xquant.xc2.qb)={vdd}
+.nodeset v(xph2.xquant.xc3.lp)=0 v(xph2.xquant.xc3.ln)={vdd} v(xph2.xquant.xc3.sb)={vdd} v(xph2.xquant.xc3.rb)={vdd} v(xph2.xquant.xc3.q)=0 v(xph2.xquant.xc3.qb)={vdd}
+.nodeset v(xph2.xquant.xc4.lp)=0 v(xph2.xquant.xc4.ln)={vdd} v(xph2.xquant.xc4.sb)={vdd} v(xph2.xquant.xc4.rb)={vdd} v(xph2.xquant.xc4.q)=0 v(xph2.xquant.xc4.qb)={vdd}
+.nodeset v(xph2.xquant.xc5.lp)=0 v(xph2.xquant.xc5.ln)={vdd} v(xph2.xquant.xc5.sb)={vdd} v(xph2.xquant.xc5.rb)={vdd} v(xph2.xquant.xc5.q)=0 v(xph2.xquant.xc5.qb)={vdd}
+.nodeset v(xph2.xquant.xc6.lp)=0 v(xph2.xquant.xc6.ln)={vdd} v(xph2.xquant.xc6.sb)={vdd} v(xph2.xquant.xc6.rb)={vdd} v(xph2.xquant.xc6.q)=0 v(xph2.xquant.xc6.qb)={vdd}
+.nodeset v(xph2.xquant.xc7.lp)=0 v(xph2.xquant.xc7.ln)={vdd} v(xph2.xquant.xc7.sb)={vdd} v(xph2.xquant.xc7.rb)={vdd} v(xph2.xquant.xc7.q)=0 v(xph2.xquant.xc7.qb)={vdd}
+rg1p xph2.xquant.xc1.xfront.gp vrefp 1g
+rg1n xph2.xquant.xc1.xfront.gn vrefp 1g
+rg2p xph2.xquant.xc2.xfront.gp vrefp 1g
+rg2n xph2.xquant.xc2.xfront.gn vrefp 1g
+rg3p xph2.xquant.xc3.xfront.gp vrefp 1g
+rg3n xph2.xquant.xc3.xfront.gn vrefp 1g
+rg4p xph2.xquant.xc4.xfront.gp vrefp 1g
+rg4n xph2.xquant.xc4.xfront.gn vrefp 1g
+rg5p xph2.xquant.xc5.xfront.gp vrefp 1g
+rg5n xph2.xquant.xc5.xfront.gn vrefp 1g
+rg6p xph2.xquant.xc6.xfront.gp vrefp 1g
+rg6n xph2.xquant.xc6.xfront.gn vrefp 1g
+rg7p xph2.xquant.xc7.xfront.gp vrefp 1g
+rg7n xph2.xquant.xc7.xfront.gn vrefp 1g
 
 .control
 set num_threads=1

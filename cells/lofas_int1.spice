@@ -63,7 +63,11 @@ xmcpsn cpsn p1 sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmcpvn cpsn p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
 xcpon cpon outn p1 p1b vdd vss lofas_tgate wn=40u wp=80u ng=8
 xcpshort cpop cpon p2 p2b vdd vss lofas_tgate wn=4u wp=8u
-xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
+* a matched tie on each plate: the short takes tens of ns to equalize 2 pF,
+* so a tie on cpop alone fed vcmo a charge of the sign of the p1 output and
+* the output common mode drifted through the measured p2
+xcpcmp cpop vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
+xcpcmn cpon vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 
 * phase-1 load: one unit across the outputs in p1 only, for p1 margin at ss
 * with fast passives, where cp's 40/80 um output gates (0.85 kohm at 0.51 V)
@@ -73,18 +77,22 @@ xcpcm cpop vcmo p2 p2b vdd vss lofas_tgate wn=4u wp=8u
 xcl clp cln cap_cmim w=10u l=10u
 xclp clp outp p1 p1b vdd vss lofas_tgate wn=10u wp=20u ng=2
 xcln cln outn p1 p1b vdd vss lofas_tgate wn=10u wp=20u ng=2
-* shorted in p2 and held at vcmo, so every p1 starts from the same charge
+* shorted in p2 and held at vcmo by matched ties, so every p1 starts from
+* the same charge
 xclshort clp cln p2 p2b vdd vss lofas_tgate wn=2u wp=4u
-xclcm clp vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+xclcmp clp vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
+xclcmn cln vcmo p2 p2b vdd vss lofas_tgate wn=1u wp=2u
 
 * output hold: x1 follows the amplifier in p2 and rests on cx in p1,
-* because the amplifier output moves while it carries the cds charge;
-* 40/80 um in 5 um fingers is at most 1.8 kohm from 0.3 to 0.8 V at slow,
-* where one 40 um finger reached 22 kohm as x1 crossed 0.65 V in a large step
-xsxp outp x1p p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
-xcxp x1p vss cap_cmim w=16.3u l=16.3u
-xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=40u wp=80u ng=8
-xcxn x1n vss cap_cmim w=16.3u l=16.3u
+* because the amplifier output moves while it carries the cds charge.
+* 80/160 um in 5 um fingers: at 40/80 um (up to 1.8 kohm at slow) the gate
+* and cx lagged x1 behind the amplifier, and the two sides' unequal
+* resistance turned the output common mode's drift into a differential tail
+xsxp outp x1p p2 p2b vdd vss lofas_tgate wn=80u wp=160u ng=16
+xsxn outn x1n p2 p2b vdd vss lofas_tgate wn=80u wp=160u ng=16
+* cx = 255 fF, with c2 and ck sized to it in lofas_int2
+xcxp x1p vss cap_cmim w=13u l=13u
+xcxn x1n vss cap_cmim w=13u l=13u
 
 * resonator: cr = 27 fF, fed from the opposite side of y for -r y
 * y's sides swing 0.39 to 0.69 V, across a small gate's dead zone at slow: at

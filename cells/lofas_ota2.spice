@@ -1,10 +1,10 @@
 .subckt lofas_ota2 vdd vss inp inn outp outn cmfb nbias ncas pbias pcas
 
 * tail
-* 21 bias units for 270 uA, as lofas_ota1: the quantizer's input stages load
-* y with about 1 pF, and with 7 units y was still half a threshold step short
-* when the latches decided at slow (0.23 with 14 units, 0.16 with 21)
-xm0 tail pbias vdd vdd sg13_lv_pmos w=126u l=0.4u ng=21
+* 18 bias units into a mirror ratio of 2.5 take the supply current of 21
+* units at ratio 2 and give more transconductance: the quantizer's input
+* stages load y with about 1 pF, and y must settle by the latch instant
+xm0 tail pbias vdd vdd sg13_lv_pmos w=108u l=0.4u ng=18
 
 * input pair
 * wells on the tail to lower the threshold, since the tail has only 0.23 V at slow
@@ -19,9 +19,10 @@ xm2 mirn inn tail tail sg13_lv_pmos w=144u l=0.15u ng=36
 xm3 mirp mirp vss vss sg13_lv_nmos w=36u l=0.3u ng=12
 xm4 mirn mirn vss vss sg13_lv_nmos w=36u l=0.3u ng=12
 
-* mirror outputs, ratio 2
-xm5 casp mirp vss vss sg13_lv_nmos w=72u l=0.3u ng=24
-xm6 casn mirn vss vss sg13_lv_nmos w=72u l=0.3u ng=24
+* mirror outputs, ratio 2.5; at 3 the coefficients bench read c2 1.2% apart
+* between x1's signs at fast, against at most 1
+xm5 casp mirp vss vss sg13_lv_nmos w=90u l=0.3u ng=30
+xm6 casn mirn vss vss sg13_lv_nmos w=90u l=0.3u ng=30
 
 * nmos cascodes
 xm7 outp ncas casp vss sg13_lv_nmos w=90u l=0.5u ng=18

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3, a review of the first transistor-level cut added D1 to D9, and a review of the drawn first integrator and of the plan for the model, the logic's bench and flow added E1 to E9.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. Each finding below is a failing case that was worked through by hand or with small behavioural calculations. The fix is folded into the design, and the last column names the bench or run that shows the fix holding. A second review of the plan added cases C1 to C3, a review of the first transistor-level cut added D1 to D9, and a review of the drawn first integrator and of the plan for the model, the logic's bench and flow added E1 to E9, and a review of int1_step added E10.
 
 .. list-table::
    :header-rows: 1
@@ -155,5 +155,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - E9
      - serious
      - y was still settling when the latches decided: at slow up to 32 mV short (0.37 of a threshold step) in transistor runs with a sine, and the coefficients bench, which carried no quantizer on y, saw y settled.
-     - OTA2 carries three times its current (21 bias units, as OTA1) with lofas_cmfb2's capacitors scaled to match, and the loop benches' lumped quantizer load is corrected to the input stage's 145 fF a comparator. The y_settle bench steps y by the largest in-range step (0.57 FS in the ideal loop) with the quantizer as built as its load and measures y where p2 would fall against its settled value: 0.16 of a threshold step at slow, 0.009 at typical and under 0.001 at fast in the sign-off run of commit dde28e5. The coefficients bench carries the quantizer's seven input stages on y. What remains is carried by the model's incomplete-settling term for OTA2.
+     - OTA2 carries as much supply current as OTA1 (now 18 bias units into a mirror ratio of 2.5) with lofas_cmfb2's capacitors scaled to match, and the loop benches carry lofas_quant on y. The y_settle bench steps y by the largest in-range step (0.57 FS in the ideal loop) with the quantizer as built as its load and measures y where p2 would fall against its settled value: 0.16 of a threshold step at slow, 0.009 at typical and under 0.001 at fast in the sign-off run of commit dde28e5. The coefficients bench carries the quantizer's seven input stages on y. What remains is carried by the model's incomplete-settling term for OTA2.
      - y_settling (the project's own row, at most 0.2 of a threshold step at every corner), the coefficient rows, make replay
+   * - E10
+     - serious
+     - int1_step left y bare and timed one direction; with lofas_quant on y, x1 settled in 24.0 ns at slow.
+     - Matched vcmo ties, 80/160 um x1 gates, second integrator at 0.6 size, OTA2 mirror ratio 2.5.
+     - int1_settling, both directions timed

@@ -8,7 +8,7 @@ Integrators
 
 First integrator output not held in p1
   Cause: with correlated double sampling the summing nodes stay on the amplifier in p1, so the charge of Cs and of the DAC reset flows into the phase-1 feedback capacitor Cp and the amplifier output moves by up to 0.15 V a side (int1_step, typical). C2 samples x1 in p1 and Ck couples x1 into the second integrator, so both saw the excursion. Found in the loop analysis before the first run.
-  Fix: a transmission gate between the amplifier and the x1 node, closed in p2 only, and a 400 fF hold capacitor Cx on x1. C2 shares its charge with Cx and Ck when it samples, so it is 267 fF rather than CF2 to keep c2 = 1. A behavioural run of the loop equations with this sharing gave 66.5 to 66.9 dB SQNR against 67.0 dB without it.
+  Fix: a transmission gate between the amplifier and the x1 node, closed in p2 only, and a 400 fF hold capacitor Cx on x1. C2 shares its charge with Cx and Ck when it samples, so it is 267 fF rather than CF2 to keep c2 = 1. A behavioural run of the loop equations with this sharing gave 66.5 to 66.9 dB SQNR against 67.0 dB without it. Superseded in size: Cx is 255 fF and the second integrator is smaller (The first integrator under the quantizer's load, below).
 
 Summing nodes drifted above vcmi in p2
   Cause: with Cs's bottom plates only shorted to each other in p2, nothing set the summing nodes' common mode in p2, so it integrated switch charge and sat 0.17 V above vcmi (int1_step, typical). The second integrator had the same fault through C2.
@@ -101,7 +101,7 @@ Quantizer bench: ladder start-up and reference resistance
 
 Loop benches with the track-and-latch
   Cause: in the p1 state the latches of the quantizer that loaded y are regenerative, and ota2_loop's operating point searched for minutes at slow; started on one side of each latch (.nodeset), it still failed its gmin stepping at every ac run and settled at another operating point.
-  Fix: ota2_loop loads y with the comparators' inputs lumped (their 6/6 um gates and 108 fF each, seven a side, connected in p2), not with the quantizer itself.
+  Fix: ota2_loop loads y with the comparators' inputs lumped (their 6/6 um gates and 108 fF each, seven a side, connected in p2), not with the quantizer itself. Superseded: the bench carries lofas_quant again (ota2_loop with the quantizer as built, below).
 
 Sampler
 -------
@@ -223,7 +223,7 @@ Coefficient records that leave their range
 
 C2 enlarged on a biased fit
   Cause: C2 went from 267 to 287 fF on the first fit's c2 of 0.945 at slow. With the leak terms the bench read 1.04 at typical and 1.06 at fast, 5.9% over, which missed coefficient_c2 at fast.
-  Fix: C2 is 13.6 um square (about 279 fF); c2 is then 0.9%, 1.8% and 3.2% from its design value at slow, typical and fast.
+  Fix: C2 is 13.6 um square (about 279 fF); c2 is then 0.9%, 1.8% and 3.2% from its design value at slow, typical and fast. Superseded in size with the rest of the second integrator (below).
 
 Modulator runs over their time-out
   Cause: with the extracted leaves and the track-and-latch comparators a modulator run takes about 20 CPU minutes, and in the sign-off run on commit 145f2d1, with other simulations sharing the machine, all six reached the bench's 30-minute limit and gave no value.
@@ -263,7 +263,7 @@ Coefficients under the quantizer's load
 
 Loop benches' lumped quantizer load
   Cause: ota2_loop and the model's OTA deck stood in for the comparators' inputs with 7 x 108 fF, taking the preamp gate as 170 fF. An ac run of lofas_cmp_front at slow reads 145 fF a comparator at 10 MHz.
-  Fix: 7 x 145 fF (a 26 um square capacitor a side) in both decks. OTA2's margins with it and 21 units: 77.2, 73.6 degrees (dm, slow and fast) and 80.8, 78.7 (cm).
+  Fix: 7 x 145 fF (a 26 um square capacitor a side) in both decks. OTA2's margins with it and 21 units: 77.2, 73.6 degrees (dm, slow and fast) and 80.8, 78.7 (cm). Superseded: both decks carry lofas_quant (below).
 
 int1_step started from a supply ramp
   Cause: the deck reached its operating point only through ngspice's transient fallback (design review E7), and a solved operating point with stated charges (.ic) failed as well.
@@ -322,6 +322,35 @@ Coefficient runs last in the sign-off run
   Cause: signoff starts runs in the order of the rows, and the coefficients bench's rows, being the project's own, came after every locked row. In the sign-off run of commit 2d005aa its three runs, the longest after the modulator's, started 26 minutes after lofas's first run and ended the spec check 16.5 minutes later.
   Tried: the ten rows in a file of their own, included ahead of the locked limits. signoff still starts the rows of the configuration's own NAME.limits.toml first (a test configuration of two command benches showed it), and the sign-off run of commit 82bc3f8 started the modulator first as before. The rows went back into lofas.toml, since the file of their own changed nothing.
   Fix: none for the order. Each leaf's configuration runs with one core beside lofas (``make signoff``, ``-j 1``, under which signoff still runs two of its runs at a time), so the machine is shared by about 16 runs at the start instead of 20, and the coefficient runs are shorter (reltol 3e-4, above): 9.0 to 10.3 minutes of wall time each in the sign-off run of commit 82bc3f8 against 13.3 to 16.6 before, both under load.
+
+The first integrator under the quantizer's load
+-----------------------------------------------
+
+int1_step with y bare and one direction timed
+  Cause: the bench put lofas_int2 on x1 but left y without the quantizer, with a lone ladder for vcm, and timed only code 0 after code 7. With lofas_quant on y as in lofas and both directions of the largest step timed, the design of commit a999000 read 24.0 ns rising and 23.1 ns falling at slow (signoff sim on commit 3dc36b4), and 24.3 ns in the lofas_dac configuration. With y bare the falling step alone read 20.1 ns.
+  Fix: int1_step carries lofas_quant with each th on a logic input pin, holds the p2 of code 0 after code 7 for 150 ns and then the p2 of code 7 after code 0, and scripts/int1_step_post.tcl times each held phase against its own last 10 ns and reports the worse. The deck takes about 350 CPU seconds at slow against 170.
+
+x1's tail from the second integrator's summing nodes
+  Cause: in p2 the quantizer's input stages are about 55% of y's load (ota2_loop's loop gain at 10 MHz rose by 7 dB with them removed, slow), so y settled with a time constant near 5.6 ns at slow. The summing nodes s2 carry about 0.17 of y's error, and s2's tail reached x1 through Ck: x1's error was 0.165 of s2's through the whole tail (int1_step at slow with s2, y and x1 saved).
+  Fix: the second integrator at 0.6 of its size (CF2 120 fF, Ck 248 fF, C2 154 fF), which cuts what reaches x1 in proportion, and OTA2 with a mirror ratio of 2.5 on 18 bias units instead of 2 on 21, the same supply current, for 0.8 dB more loop gain at 10 MHz at slow.
+  Tried and not kept, each at slow with the quantizer on y: 24/24 um comparator input gates (25.5 ns, more junction on y); comparator input capacitors at half area (22.6 ns, and the offset grows); C2's p2 gates at 8 um (24.2 ns); OTA2 doubled, for diagnosis (19.4 ns rising, 23.7 ns falling); the second integrator at half size (y_settling 0.213 at slow against 0.2 with OTA2 as it was, because OTA2's own input capacitance then takes more of the feedback factor); a mirror ratio of 3 on 16 units (int1_step 18.4 ns and y_settling 0.15, but c2 1.16% apart between x1's signs at fast, against at most 1, with a larger residual in the y equation); comparator tap gates of 10/10 um in two fingers (18 fF less on y a comparator, but one mismatch sample at typical stopped on a too small time step at the end of the quantizer bench's supply ramp, which the 20/20 um gates pass).
+
+The falling step slower than the rising one
+  Cause: the first amplifier's output common mode drifted through p2, and the two sides' x1 gates (40/80 um, up to 1.8 kohm at slow), at different levels, turned that drift into a differential tail of about 0.3 mV on x1. The drift came from vcmo: Cp's output plates (2.1 pF) were tied to vcmo by one gate on cpop, and the short between them takes tens of ns to equalize, so in each p2 vcmo took a charge of the sign of the p1 output: it rose by 9 mV in the p2 of the rising step and fell by 12 mV in that of the falling one (y bare, slow). CL and C2's bottom plates had one-sided ties too. With vcm and vcmo held by ideal sources, for diagnosis, the falling step still read 21.5 ns, because then nothing offset OTA1's own slower falling tail.
+  Fix: matched ties on both plates of Cp, CL and C2 (falling step 19.2 ns against 20.1 with y bare), x1's gates at 80/160 um in 5 um fingers (rising 16.3 against 17.4 ns with y bare) and Cx at 255 fF (0.8 ns less on the falling step with the quantizer on y). With the second integrator and OTA2 as above, int1_step at slow read 18.1 ns rising and 18.9 ns falling.
+  Tried and not kept: CF1's gates at 80/160 um as well (rising 18.3 ns against 16.3 with the x1 gates alone, y bare), more capacitance on the amplifier's output.
+
+c2 and k at the new sizes
+  Cause: the wider x1 gate leaves more charge on the held x1 where it has more overdrive, so c2 rises from slow to typical (1.03, 1.10 and 1.08 at slow, typical and fast in one candidate), and OTA2's finite gain left k 2 to 5% low with Ck at twice CF2 in the same candidate.
+  Fix: C2 2.5% under its share-corrected value and Ck 3.4% over twice CF2, which centre both across the corners.
+
+ota2_loop with the quantizer as built
+  Cause: the loop margins are to be taken with the quantizer as built on y, and the lumped stand-in was kept only because lofas_quant gave the deck no operating point. For one candidate at slow the lumped deck read 73.8 and 82.7 degrees (differential, common mode) and lofas_quant 74.4 and 82.2.
+  Fix: ota2_loop and the model's OTA deck carry lofas_quant, with .nodeset on every latch node and 1 Gohm from each preamp gate of the p2 state to vb, which p1 would otherwise reset. The plain Newton run must not be skipped: gmin stepping from its end converges at every corner in under a minute, from the start it failed at typical and fast and fell to source stepping.
+
+Coefficients bench started from railed outputs
+  Cause: at slow the bench's operating point fails and ngspice's transient operating point replaces it. For one candidate (the second integrator at half size, 10/10 um tap gates, mirror ratio 3) it left both amplifiers' outputs near the supply (y's common mode at 1.05 V), the warm-up did not recover them, the planned holds drifted by 0.035 FS a cycle and the fit read c2 and r 15 to 17% off. The design as kept starts normally (warm_y -0.003 FS), but the start depends on the netlist.
+  Fix: none in the bench yet; a record that starts this way fails the coefficient rows, it does not pass them.
 
 Layout
 ------

@@ -23,7 +23,7 @@ namespace eval model {
     variable ideal {
         full_scale_v 0.6 phase_ns 22.8 sampler_c3 0 noise_uv_rms 0
         cs_ff 1063.65 cf1_ff 2100 cr_ff 27.09 cp_ff 2100
-        c2_ff 266.6667 cf2_ff 200 ck_ff 400 cx1_ff 800 c2_bottom_ff 0
+        c2_ff 158.4 cf2_ff 120 ck_ff 240 cx1_ff 495 c2_bottom_ff 0
         x1_hold_gain 1 cf1_hold_gain 1
         unit_p0_ff 150 unit_p1_ff 150 unit_p2_ff 150 unit_p3_ff 150
         unit_p4_ff 150 unit_p5_ff 150 unit_p6_ff 150

@@ -207,9 +207,10 @@ proc params::read_otas {log} {
     return $result
 }
 
+# the deck loads y with the quantizer as built
 proc params::otas {} {
     variable integrator_parents
-    return [read_otas [simulate param_ota.sp $integrator_parents param_ota]]
+    return [read_otas [simulate param_ota.sp [concat $integrator_parents lofas_quant] param_ota]]
 }
 
 # the cubic term c3 of u + c3 u^3 that gives a third harmonic of ratio

@@ -129,19 +129,21 @@ proc linear {values {names {a1 b1 r c2 k}}} {
     return $result
 }
 
+# leak1 = r k (share - 1): ck carries x1's drop in p1 into the y that cr
+# samples, with share = 495 / (495 + 158.4)
 test model {the model's design capacitors give the design coefficients} {
     linear {} {a1 b1 r c2 k leak1 leak2}
-} {0.50000 0.50650 0.01290 1.00000 2.00000 -0.00645 0.00000}
+} {0.50000 0.50650 0.01290 1.00000 2.00000 -0.00625 0.00000}
 
 test leak {a gain of 1000 in the second integrator leaks only c2's share of y} {
-    # 1 - (1 + (1 / 0.4 - 1.3333) / 1000) / (1 + 1 / 400)
+    # 1 - (1 + (1 / 0.4 - 1.32) / 1000) / (1 + 1 / 400)
     linear {ota2_gain 1000} leak2
-} 0.00133
+} 0.00132
 
 test holds {x1's hold gain scales c2, cf1's floating plate scales x1's own step} {
     list {*}[linear {x1_hold_gain 1.1} c2] {*}[linear {cf1_hold_gain 1.02} leak1] \
         {*}[linear {x1_hold_gain 0.9} c2] {*}[linear {cf1_hold_gain 0.98} leak1]
-} {1.10000 -0.02645 0.90000 0.01355}
+} {1.10000 -0.02625 0.90000 0.01375}
 
 test delay {the input a delay before the record's instant, in both directions} {
     set result {}
@@ -156,7 +158,7 @@ test delay {the input a delay before the record's instant, in both directions} {
 test design {without parameters the model is its ideal values and no delay} {
     set model [replay::model_coefficients]
     list [dict get $model delay] [format %.4f [dict get $model share]] [dict get $model c3]
-} {0.0 0.7500 0}
+} {0.0 0.7576 0}
 
 test incomplete {a parameter dict without one of the model's numbers fails} -body {
     replay::model_coefficients [dict remove [measured {}] cr_ff]
