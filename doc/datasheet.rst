@@ -53,31 +53,31 @@ The corners of the results below are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V
 Results
 -------
 
-The figures come from the sign-off run of commit a999000 (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
+The figures come from the sign-off run of commit 8520aef (``bash .ci/run`` on a fresh clone, the five configurations of signoff/ side by side). "Extracted" marks transistor figures whose deck holds the first integrator's drawn and extracted leaves, "schematic" those whose deck holds none, and "model" the real-number model with the parameters that its decks measured on the same netlists at the same corner and mismatch draw. A mean error is the 64-cycle mean output after 32 settling cycles against the DC input, in full scale (FS).
 
 .. csv-table::
    :header: "Figure", "Limit", "Typical", "Slow", "Fast", "From"
    :widths: 34, 14, 12, 12, 12, 10
 
-   "Mean error at +0.5 / -0.5 FS", "at most 0.03 FS", "0.0045 / 0", "0 / 0.0045", "0 / 0", "extracted"
-   "Analog power, clock drivers included", "at most 2.5 mW at typical", "2.39 mW", "", "", "extracted"
-   "SNDR at -3 dBFS, two mismatch draws", "at least 62 dB", "65.6, 65.9", "65.9, 65.8", "65.4, 65.3", "model"
-   "SFDR at -3 dBFS", "at least 72 dB", "86.1, 84.7", "84.4, 82.3", "85.6, 84.8", "model"
-   "Largest in-band spur at -40 dBFS, plain over pseudo DWA", "aim 10 dB (stretch)", "-0.4, 0.0", "0.8, -1.9", "-2.7, -1.0", "model"
-   "Model against transistors, 64-cycle mean", "at most 0.5 LSB", "0.016, 0.016", "0.016, 0.016", "0.016, 0.016", "model, extracted"
+   "Mean error at +0.5 / -0.5 FS", "at most 0.03 FS", "0.0045 / 0", "0 / 0.0045", "0.0045 / 0.0045", "extracted"
+   "Analog power, clock drivers included", "at most 2.5 mW at typical", "2.38 mW", "", "", "extracted"
+   "SNDR at -3 dBFS, two mismatch draws", "at least 62 dB", "66.0, 66.1", "65.6, 65.5", "65.8, 65.7", "model"
+   "SFDR at -3 dBFS", "at least 72 dB", "86.5, 87.7", "83.2, 81.8", "86.1, 86.3", "model"
+   "Largest in-band spur at -40 dBFS, plain over pseudo DWA", "aim 10 dB (stretch)", "1.7, -0.5", "-2.4, -0.3", "-0.8, -0.4", "model"
+   "Model against transistors, 64-cycle mean", "at most 0.5 LSB", "0, 0", "0, 0.016", "0.016, 0", "model, extracted"
    "Sampler THD, 0.85 Vpp near 600 kHz", "at most -76 dB", "-85.6", "-85.7", "-102.5", "extracted"
    "Sampler stress (pair_ratio), 1.2 Vpp", "at most 1.0", "1.0063", "1.0057", "1.0083", "extracted, unmet"
-   "First OTA phase margin, differential / common mode", "at least 55 / 45 deg", "67.7 / 81.7", "64.4 / 85.3", "63.3 / 83.3", "extracted"
-   "Second OTA phase margin, differential / common mode", "at least 55 / 45 deg", "77.6 / 76.8", "77.2 / 80.8", "73.6 / 78.7", "extracted"
-   "First integrator, 0.1% settling of the largest DAC step", "at most 20 ns", "8.5", "17.9", "5.3", "extracted"
-   "Second integrator at the latch instant, largest step", "at most 0.2 of a threshold step", "0.009", "0.162", "0.0004", "extracted"
+   "First OTA phase margin, differential / common mode", "at least 55 / 45 deg", "68.1 / 81.7", "64.3 / 83.7", "63.9 / 83.4", "extracted"
+   "Second OTA phase margin, differential / common mode, quantizer on y", "at least 55 / 45 deg", "76.5 / 78.2", "76.9 / 81.2", "73.0 / 80.8", "extracted"
+   "First integrator, 0.1% settling of the largest DAC step, either direction, quantizer on y", "at most 20 ns", "10.3", "18.9", "11.2", "extracted"
+   "Second integrator at the latch instant, largest step", "at most 0.2 of a threshold step", "0.009", "0.161", "0.0014", "extracted"
    "Comparator decisions 15 mV from threshold, 30 mismatch samples", "14 of 14", "", "14 in every sample", "", "schematic"
    "Comparator offset sigma, latch included, 30 samples", "at most 2 mV", "", "1.29 to 1.91 mV", "", "schematic"
-   "Bias start-up, 10 ns / 100 us supply ramp", "at most 2 us", "278 / 0 ns", "461 / 757 ns", "188 / 0 ns", "extracted"
+   "Bias start-up, 10 ns / 100 us supply ramp", "at most 2 us", "269 / 0 ns", "449 / 756 ns", "181 / 0 ns", "extracted"
    "Logic: cycles checked, mismatches, unknown bits after reset", "10000, 0, 0", "40000, 0, 0", "", "", "RTL"
    "Logic: latch to DAC select, worst setup / hold slack", "at most 5 ns; at least 0", "2.90 ns; 2.10 / 0.20 ns", "", "", "routed, slow and fast Liberty, 5% derate"
 
-The realised loop coefficients on the transistors, with the quantizer's input stages on y, are within 4.6% of their design values at every corner and within 0.9% between the two ends of each signal's range (README, Results).
+The realised loop coefficients on the transistors, with the quantizer's input stages on y, are within 3.6% of their design values at every corner and within 0.92% between the two ends of each signal's range (README, Results).
 
 Curves
 ------
@@ -112,7 +112,7 @@ The sampler's stress figure, pair_ratio, is the largest voltage between the gate
 Limitations
 -----------
 
-- The model passes the tone at every level of the sweep down to -80 dBFS (doc/sndr_sweep.rst), but the ideal loop equations without noise settle below about -65 dBFS into a fixed alternation of two codes that carries none of the input, and so did the model before its second integrator's leak and held charges were mended. The resonator leaves the loop filter without a pole at dc. Which change ended the alternation in the model was not examined, and no transistor run has been made at such levels, so inputs below -65 dBFS are not characterised.
+- The model passes the tone at every level of the sweep down to -80 dBFS, where it reads -77.7 dBFS with an SNDR of -11.3 dB (doc/sndr_sweep.rst), but the ideal loop equations without noise settle below about -65 dBFS into a fixed alternation of two codes that carries none of the input, and so did the model before its second integrator's leak and held charges were mended. The resonator leaves the loop filter without a pole at dc. Which change ended the alternation in the model was not examined, and no transistor run has been made at such levels, so inputs below -65 dBFS are not characterised.
 - The noise in the model is an estimate: ngspice has no periodic noise analysis, and the sampled variance of each phase is integrated from .noise.
 - At slow the second integrator's output is 0.16 of a threshold step short of its settled value when the latches decide, for the largest in-range step (0.009 at typical). The model carries this through its settling term for the second amplifier.
 - At the draw's unit mismatch no tone of plain DWA stands clear of the noise at -40 dBFS, so pseudo DWA shows no gain over it there (the stretch aim of 10 dB is missed); the gain shows only at a unit mismatch scaled up until plain DWA's tones stand clear (figures above).

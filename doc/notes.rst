@@ -255,11 +255,11 @@ The model, the logic and the second integrator's settling
 y still settling when the latches decide
   Cause: the seven comparators' input stages load y with about 1 pF a side in p2 (294 fF in series with the preamp gate, 145 fF a comparator in an ac run of lofas_cmp_front at slow), and OTA2 had half of OTA1's current. The y_settle bench, which steps y by the largest in-range step with the quantizer as built as its load, read y 49 mV (0.53 of a threshold step) short of its settled value where p2 falls at slow (design review E9). With OTA2 at twice its current, the same run read 19.9 mV with the quantizer on y, 0.9 mV without it, and 0.4 mV with the quantizer's inputs held apart from y on fixed levels.
   Tried: OTA2 at 2 times its current with lofas_cmfb2 scaled read 19.9 mV, at 2.6 times 11.8 mV and at 3 times 11.2 mV (both with lofas_cmfb2 unchanged, whose sense plates then left y's common mode 90 mV below vcm); with OTA2 at 2 times, 10/20 um input gates in the comparators read 21.3 mV, the Miller dummies removed 22.1 mV, 1 pF on the preamp tail 19.3 mV, and the integrators' vcm taken from a second ladder 20.8 mV, so none of these is the cause. With only the three middle comparators on y it read 5.4 mV and with only the outer four 8.3 mV. The error falls more slowly than OTA2's current rises, and its cause beyond the load itself was not found.
-  Fix: OTA2 carries 21 bias units (270 uA, as OTA1) with 1.2 times lofas_cmfb1's capacitors in lofas_cmfb2: 13.8 mV (0.16 of a step) at slow in the run of y_settle on the copy that was kept, under the project's own row of 0.2 at every corner. Power at typical rises by about 0.6 mW. The model carries what remains through OTA2's settling term, and the replay shows whether it does.
+  Fix: OTA2 carries 21 bias units (270 uA, as OTA1) with 1.2 times lofas_cmfb1's capacitors in lofas_cmfb2: 13.8 mV (0.16 of a step) at slow in the run of y_settle on the copy that was kept, under the project's own row of 0.2 at every corner. Power at typical rises by about 0.6 mW. The model carries what remains through OTA2's settling term, and the replay shows whether it does. Superseded: OTA2 runs 18 units into a mirror ratio of 2.5 at the same supply current, and the second integrator is smaller (The first integrator under the quantizer's load, below).
 
 Coefficients under the quantizer's load
   Cause: with the seven input stages on y (lofas_cmp_front, split out of lofas_cmp so that the bench needs no latch operating point) and OTA2 at 2 times its current, coefficients at slow read k 7.5% and c2 4.0% low, as y's late settling predicts.
-  Fix: OTA2 at 3 times its current, as above: k 4.6%, c2 2.3% and r 1.7% from their design values at slow (limit 5).
+  Fix: OTA2 at 3 times its current, as above: k 4.6%, c2 2.3% and r 1.7% from their design values at slow (limit 5). Superseded with the resizing below, after which k reads 1.4% and c2 3.0% at slow.
 
 Loop benches' lumped quantizer load
   Cause: ota2_loop and the model's OTA deck stood in for the comparators' inputs with 7 x 108 fF, taking the preamp gate as 170 fF. An ac run of lofas_cmp_front at slow reads 145 fF a comparator at 10 MHz.
@@ -292,7 +292,7 @@ Model's one-step error of y over a tenth of an LSB in the replay
 
 Loop dead zone at small inputs
   Cause: with the resonator the loop filter has no pole at dc, and the model's output below about -65 dBFS settles into a fixed alternation of codes 3 and 4 that carries none of the input (doc/sndr_sweep.rst: the tone reads 50 dB low at -70 dBFS and is gone at -75 dBFS). The ideal loop equations alone, without noise, do the same, and the model's sampled noise (about 290 uV rms) does not break the cycle out; ten times that noise does.
-  Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made. With the model of commit ece9491 (C2's share of OTA2's leak, the held charges of p2's switches) the sweep of commit ec6fecc passes the tone down to -80 dBFS (SNDR -7.5 dB there); which of those changes ended the alternation was not examined.
+  Fix: none yet. The datasheet states the lower end of the input range, and the vibration channel's smallest tones need dither or a loop filter with a pole at dc. No transistor run at such a level has been made. With the model of commit ece9491 (C2's share of OTA2's leak, the held charges of p2's switches) the sweep of commit ec6fecc passes the tone down to -80 dBFS (SNDR -7.5 dB there); which of those changes ended the alternation was not examined. The sweep of commit 8520aef, with the resized second integrator, reads the tone at -77.7 dBFS for -80 dBFS in (SNDR -11.3 dB) and within 2.3 dB of the input at every level below -65 dBFS.
 
 CI within its budget
 --------------------
@@ -331,7 +331,7 @@ int1_step with y bare and one direction timed
   Fix: int1_step carries lofas_quant with each th on a logic input pin, holds the p2 of code 0 after code 7 for 150 ns and then the p2 of code 7 after code 0, and scripts/int1_step_post.tcl times each held phase against its own last 10 ns and reports the worse. The deck takes about 350 CPU seconds at slow against 170.
 
 x1's tail from the second integrator's summing nodes
-  Cause: in p2 the quantizer's input stages are about 55% of y's load (ota2_loop's loop gain at 10 MHz rose by 7 dB with them removed, slow), so y settled with a time constant near 5.6 ns at slow. The summing nodes s2 carry about 0.17 of y's error, and s2's tail reached x1 through Ck: x1's error was 0.165 of s2's through the whole tail (int1_step at slow with s2, y and x1 saved).
+  Cause: in p2 the quantizer's input stages are about 55% of y's load (the loop gain of ota2_loop at 10 MHz rose by 7 dB at slow when its lumped stand-in for them was removed), so y settled with a time constant near 5.6 ns at slow. The summing nodes s2 carry about 0.17 of y's error, and s2's tail reached x1 through Ck: x1's error was 0.165 of s2's through the whole tail (int1_step at slow with s2, y and x1 saved).
   Fix: the second integrator at 0.6 of its size (CF2 120 fF, Ck 248 fF, C2 154 fF), which cuts what reaches x1 in proportion, and OTA2 with a mirror ratio of 2.5 on 18 bias units instead of 2 on 21, the same supply current, for 0.8 dB more loop gain at 10 MHz at slow.
   Tried and not kept, each at slow with the quantizer on y: 24/24 um comparator input gates (25.5 ns, more junction on y); comparator input capacitors at half area (22.6 ns, and the offset grows); C2's p2 gates at 8 um (24.2 ns); OTA2 doubled, for diagnosis (19.4 ns rising, 23.7 ns falling); the second integrator at half size (y_settling 0.213 at slow against 0.2 with OTA2 as it was, because OTA2's own input capacitance then takes more of the feedback factor); a mirror ratio of 3 on 16 units (int1_step 18.4 ns and y_settling 0.15, but c2 1.16% apart between x1's signs at fast, against at most 1, with a larger residual in the y equation); comparator tap gates of 10/10 um in two fingers (18 fF less on y a comparator, but one mismatch sample at typical stopped on a too small time step at the end of the quantizer bench's supply ramp, which the 20/20 um gates pass).
 
@@ -349,7 +349,7 @@ ota2_loop with the quantizer as built
   Fix: ota2_loop and the model's OTA deck carry lofas_quant, with .nodeset on every latch node and 1 Gohm from each preamp gate of the p2 state to vb, which p1 would otherwise reset. The plain Newton run must not be skipped: gmin stepping from its end converges at every corner in under a minute, from the start it failed at typical and fast and fell to source stepping.
 
 Coefficients bench started from railed outputs
-  Cause: at slow the bench's operating point fails and ngspice's transient operating point replaces it. For one candidate (the second integrator at half size, 10/10 um tap gates, mirror ratio 3) it left both amplifiers' outputs near the supply (y's common mode at 1.05 V), the warm-up did not recover them, the planned holds drifted by 0.035 FS a cycle and the fit read c2 and r 15 to 17% off. The design as kept starts normally (warm_y -0.003 FS), but the start depends on the netlist.
+  Cause: at slow the bench's operating point fails and ngspice's transient operating point replaces it. For one candidate (the second integrator at half size, 10/10 um tap gates, mirror ratio 3) it left both amplifiers' outputs near the supply (y's common mode at 1.05 V), the warm-up did not recover them, the planned holds drifted by 0.035 FS a cycle and the fit read c2 and r 15 to 17% off. The design as kept starts normally (warm_y -0.004 FS at slow in the sign-off run of commit 8520aef), but the start depends on the netlist.
   Fix: none in the bench yet; a record that starts this way fails the coefficient rows, it does not pass them.
 
 Layout

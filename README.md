@@ -58,62 +58,62 @@ The pictures in doc/layout are made by scripts/layout_png.py.
 
 ## Results
 
-The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit a999000, beside ../shared, from 11:41:56 to 12:19:20 on 2026-12-21 with nothing else on the machine, which exited 0. A run of commit 82bc3f8 an hour earlier, whose circuits and benches are the same, gave every figure below to the last digit printed. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
+The figures below come from the sign-off run `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 8520aef, beside ../shared, from 23:56:49 on 2026-12-21 to 00:25:12 on 2026-12-22 with nothing else on the machine, which exited 0. Each figure is marked by where it comes from: "extracted" where the row's deck holds a drawn leaf of the first integrator (every transistor row but the quantizer's, whose cells are schematics), "schematic" where it holds none, and "model" for the real-number model, whose parameters come from decks on the same netlists. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). doc/datasheet.rst gives the same table for the IP's users.
 
 | Row | Limit | Typical | Slow | Fast | From | Status |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0.0045 | 0 / 0 | extracted | met |
-| power (mW) | at most 2.5, typical only | 2.389 | | | extracted | met |
-| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 67.7 | 64.4 | 63.3 | extracted | met |
-| ota1_cm_pm (deg) | at least 45 | 81.7 | 85.3 | 83.3 | extracted | met |
-| ota2_dm_pm (deg) | at least 55 | 77.6 | 77.2 | 73.6 | extracted | met |
-| ota2_cm_pm (deg) | at least 45 | 76.8 | 80.8 | 78.7 | extracted | met |
-| int1_settling (ns), settled value | at most 20 | 8.5 | 17.9 | 5.3 | extracted | met |
-| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 278 / 0 | 461 / 757 | 188 / 0 | extracted | met |
+| main_typical, main_corners: mean error at dc_in = +0.5 / -0.5 (FS) | at most 0.03 | 0.0045 / 0 | 0 / 0.0045 | 0.0045 / 0.0045 | extracted | met |
+| power (mW) | at most 2.5, typical only | 2.385 | | | extracted | met |
+| ota1_dm_pm (deg), smaller of p1 and p2 | at least 55 | 68.1 | 64.3 | 63.9 | extracted | met |
+| ota1_cm_pm (deg) | at least 45 | 81.7 | 83.7 | 83.4 | extracted | met |
+| ota2_dm_pm (deg), lofas_quant on y | at least 55 | 76.5 | 76.9 | 73.0 | extracted | met |
+| ota2_cm_pm (deg), lofas_quant on y | at least 45 | 78.2 | 81.2 | 80.8 | extracted | met |
+| int1_settling (ns), slower of the rising and falling step, lofas_quant on y | at most 20 | 10.3 | 18.9 | 11.2 | extracted | met |
+| bias_startup (ns), 10 ns / 100 us ramp | at most 2000 | 269 / 0 | 449 / 756 | 181 / 0 | extracted | met |
 | sampler_thd (dB), 0.85 Vpp | at most -76 | -85.6 | -85.7 | -102.5 | extracted | met |
 | sampler_stress, 1.2 Vpp | at most 1.0 | 1.0063 | 1.0057 | 1.0083 | extracted | out of reach, pending |
 | quantizer_decisions, 30 mismatch samples | at least 14, slow only | | 14 in every sample | | schematic | met |
 | quantizer_cm (own row), ycm = 0.49 / 0.59 V | at least 14 | 14 / 14 | 14 / 14 | 14 / 14 | schematic | met |
-| y_settling (own row), threshold steps | at most 0.2 | 0.009 | 0.162 | 0.0004 | extracted | met, from an unsettled start (pending) |
-| coefficient_a1 / _ends (%) | at most 5 / 1 | 0.41 / 0.00 | 0.11 / 0.01 | 0.10 / 0.11 | extracted | met |
-| coefficient_b1 / _ends (%) | at most 5 / 1 | 0.05 / 0.00 | 0.16 / 0.17 | 0.30 / 0.42 | extracted | met |
-| coefficient_r / _ends (%) | at most 5 / 1 | 1.08 / 0.05 | 1.59 / 0.56 | 1.79 / 0.11 | extracted | met |
-| coefficient_c2 / _ends (%) | at most 5 / 1 | 1.59 / 0.34 | 2.19 / 0.33 | 2.86 / 0.83 | extracted | met |
-| coefficient_k / _ends (%) | at most 5 / 1 | 2.18 / 0.03 | 4.58 / 0.07 | 3.38 / 0.03 | extracted | met |
-| model_sndr (dB), two mismatch draws | at least 62 | 65.62, 65.90 | 65.88, 65.78 | 65.42, 65.29 | model | met |
-| model_sndr_nominal (own row, dB) | at least 62 | 65.99 | | | model | met |
-| model_sfdr (dB) | at least 72 | 86.11, 84.73 | 84.44, 82.28 | 85.62, 84.80 | model | met |
-| dwa_tones (dB), stretch | at least 10 | -0.41, 0.04 | 0.78, -1.92 | -2.69, -1.04 | model | missed, gates nothing |
-| model_agreement (LSB), dc_in = +0.5 / -0.5 | at most 0.5 | 0.016 / 0.016 | 0.016 / 0.016 | 0.016 / 0.016 | model and extracted | met |
+| y_settling (own row), threshold steps | at most 0.2 | 0.009 | 0.161 | 0.0014 | extracted | met, from an unsettled start (pending) |
+| coefficient_a1 / _ends (%) | at most 5 / 1 | 0.40 / 0.05 | 0.27 / 0.00 | 0.11 / 0.11 | extracted | met |
+| coefficient_b1 / _ends (%) | at most 5 / 1 | 0.20 / 0.14 | 0.45 / 0.25 | 0.25 / 0.39 | extracted | met |
+| coefficient_r / _ends (%) | at most 5 / 1 | 0.39 / 0.10 | 1.31 / 0.37 | 0.44 / 0.06 | extracted | met |
+| coefficient_c2 / _ends (%) | at most 5 / 1 | 3.51 / 0.09 | 3.03 / 0.09 | 3.40 / 0.91 | extracted | met |
+| coefficient_k / _ends (%) | at most 5 / 1 | 0.44 / 0.04 | 1.40 / 0.06 | 1.39 / 0.04 | extracted | met |
+| model_sndr (dB), two mismatch draws | at least 62 | 65.97, 66.14 | 65.61, 65.53 | 65.76, 65.68 | model | met |
+| model_sndr_nominal (own row, dB) | at least 62 | 66.06 | | | model | met |
+| model_sfdr (dB) | at least 72 | 86.52, 87.66 | 83.19, 81.79 | 86.06, 86.32 | model | met |
+| dwa_tones (dB), stretch | at least 10 | 1.74, -0.52 | -2.35, -0.32 | -0.75, -0.40 | model | missed, gates nothing |
+| model_agreement (LSB), dc_in = +0.5 / -0.5 | at most 0.5 | 0 / 0 | 0 / 0.016 | 0.016 / 0 | model and extracted | met |
 | logic_bench, logic_cycles, logic_reset | 0, at least 10000, 0 | 0, 40000, 0 | | | RTL | met |
 | flow_setup, flow_hold (ns), slow and fast Liberty | at least 0 | 2.099, 0.204 | | | routed | met |
 | flow_latch_to_dac (ns) | at most 5 | 2.902 | | | routed | met |
 | flow_route, flow_antenna | 0 | 0, 0 | | | routed | met |
 
-All four planted faults were caught in the same run: the comparator's swapped reference by quantizer_cm, the open via in lofas_cmfb1's layout by LVS, the dropped end-around carry in rtl/lofas_dwa.sv by logic_bench, and Cr drawn at four times its area by model_sndr_nominal. No run of the sign-off noted an operating point reached through ngspice's transient fallback.
+All four planted faults were caught in the same run: the comparator's swapped reference by quantizer_cm, the open via in lofas_cmfb1's layout by LVS, the dropped end-around carry in rtl/lofas_dwa.sv by logic_bench, and Cr drawn at four times its area by model_sndr_nominal. signoff noted no operating point reached through ngspice's transient fallback, but the command benches' own logs show that the coefficients bench at slow and the second part of the model's capacitor deck at typical take their operating point from it ("Transient op" in their logs).
 
 The drawn leaves' own configurations, each on its extracted leaf with the other cells as schematics, gave in the same sign-off run:
 
 | Configuration | Row | Typical | Slow | Fast | Verdict |
 |---|---|---|---|---|---|
-| lofas_ota1 | dm_pm (deg) | 66.8 | 63.8 | 62.3 | SIGNOFF PASS |
-| lofas_cmfb1 | cm_pm (deg) | 81.6 | 84.9 | 83.4 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| lofas_ota1 | dm_pm (deg) | 67.3 | 63.7 | 62.9 | SIGNOFF PASS |
+| lofas_cmfb1 | cm_pm (deg) | 81.6 | 83.3 | 83.5 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | lofas_boot | thd (dB) | -85.6 | -85.7 | -102.5 | SIGNOFF PASS |
-| lofas_dac | settling (ns) | 8.7 | 18.1 | 4.5 | SIGNOFF PASS |
+| lofas_dac | settling (ns) | 10.2 | 18.2 | 11.0 | SIGNOFF PASS |
 
-int1_step now holds p1 through its idle periods and starts with code 5, so x1 swings about zero and y stays in its range (doc/notes.rst); the figures rose by about 1 ns at slow, and lofas_dac's settling at fast, 13.1 ns with the old start, reads 4.5 ns.
+int1_step loads y with lofas_quant as the core does, holds p1 through its idle periods and starts with code 5, so x1 swings about zero and y stays in its range. It then holds two p2 phases for 150 ns each, code 0 after code 7 (x1 rising) and code 7 after code 0 (x1 falling), and its figure is the slower of the two (doc/notes.rst). In the sign-off run the rising and falling steps read 10.1 and 10.3 ns at typical, 18.1 and 18.9 ns at slow and 7.7 and 11.2 ns at fast, and 10.2, 18.2 and 11.0 ns (the slower) on the lofas_dac configuration.
 
-The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 283 to 285 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. With the model of this build the tone passes at every level of the sweep down to -80 dBFS; the model before it, and the ideal loop equations without noise, settled below about -65 dBFS into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
+The model's noise is an estimate from .noise (ngspice has no periodic noise analysis): 284 to 286 uV rms referred to the input at typical, against 88 uV rms of kT/C of Cs (both sides), because each phase's switch and amplifier networks are integrated in full. The model's SNDR against input level and its spectra are in the datasheet. With the model of this build the tone passes at every level of the sweep down to -80 dBFS, where it reads -77.7 dBFS; the model before it, and the ideal loop equations without noise, settled below about -65 dBFS into a fixed alternation of two codes that carries none of the input (doc/notes.rst).
 
 The sampler bench also prints the largest gate-bulk and drain-bulk voltages over the supply, which the stress row does not count: 1.54, 1.65 and 1.46 (gate-bulk, 1.2 Vpp, typical, slow, fast), with the cascode's drain junction at the same value. Under inversion the channel screens the gate oxide from the bulk.
 
 The coefficients bench first runs six warm-up cycles and reads x1 and y, then plans the main record from that state and runs it again from the same start. y is moved to +0.5, 0 and -0.5 of full scale and held there for six cycles each, under the same codes and, but for r y, the same inputs, so that comparing each cycle of the outer holds with the same cycle of the zero hold leaves r y alone. Ten cycles of seeded random codes follow. y carries the quantizer's seven input stages (lofas_cmp_front), so it is read under the load that the latches see. a1, b1, c2 and k are fitted over the record with a leak and an offset term in each equation, and each coefficient is split at the sign of its own signal. r_ends_uncertainty_pct is a jackknife over the compared cycles. Cr samples y through 2/4 um gates: at 0.5/1 um they left r 1.35% apart between y's ends at slow (doc/notes.rst).
 
-The first integrator's settling at slow took six recorded attempts (doc/attempts, int1_settling_1 to _6). The slow tail came from a single common-mode tie on Cs's bottom plates, and the main settling then needed half as much current again in OTA1. int1_step now starts from a supply ramp with stated charges on the floating plates, and the second integrator's y_settle bench steps y by the largest in-range step with the quantizer as built as its load (doc/notes.rst).
+The first integrator's settling at slow took six recorded attempts (doc/attempts, int1_settling_1 to _6). The slow tail came from a single common-mode tie on Cs's bottom plates, and the main settling then needed half as much current again in OTA1. With the quantizer on y, the second integrator's summing-node tail reached x1 through Ck, and the output common mode's drift, fed by one-sided ties to vcmo, became a differential tail through the x1 gates. The second integrator is therefore at 0.6 of its first size, OTA2 runs a mirror ratio of 2.5 at the same supply current, every parked capacitor pair has matched ties, and the x1 gates are 80/160 um (doc/notes.rst). The second integrator's y_settle bench steps y by the largest in-range step with the quantizer as built as its load.
 
 ### Crossed corners
 
-Each block's shortest bench ran once, outside CI, at the nine crossed corners of corners/crossed.toml (`make crossed`), and doc/crossed_corners.rst holds the 99 rows. The int1_step, ota1_loop and ota2_loop runs were made on commit f06a299, after the changes to the first integrator and OTA1's own extraction. The bias runs were made on commit 6c0a5a4, whose bias cell and bench are unchanged since, the quantizer runs on the same bench, and the sampler runs earlier on the same cell and bench, unchanged since commit 4ece17d. sampler_stress misses at every crossed corner, as at the locked ones (1.0040 to 1.0151), and is listed in signoff/pending. Everything else holds: int1_settling reads 7.4 to 13.0 ns, and ota1_dm_pm 58.1 degrees at ss, 1.08 V and -40 C with the fast passives (51.6 before the p1-only load) and 63.1 to 68.7 at the other eight. These runs predate this build's larger OTA2 and lofas_cmfb2, the y_settle bench and the decks' start from a supply ramp, and were not made again: the crossed-corner table does not cover the second integrator as it now is.
+Each block's shortest bench ran once, outside CI, at the nine crossed corners of corners/crossed.toml (`make crossed`, CROSSED_PARALLEL=7, on commit 8520aef from 00:25:59 to 00:45:20 on 2026-12-22), and doc/crossed_corners.rst holds the 99 rows. sampler_stress misses at every crossed corner, as at the locked ones (1.0040 to 1.0152), and is listed in signoff/pending. Everything else holds. int1_settling, with lofas_quant on y and both directions timed, reads 8.1 to 14.9 ns: 13.1 ns at ss, 1.08 V and 105 C, 8.1 ns at ff, 1.32 V and -40 C, and 14.9 ns at ss, 1.08 V and -40 C with the fast passives. ota1_dm_pm reads 58.2 degrees at that last corner and 63.8 to 69.1 at the other eight, and OTA2's margins with lofas_quant on y 73.7 to 80.5 degrees (differential) and 76.9 to 82.6 (common mode).
 
 ### Comparator offsets
 
@@ -126,25 +126,24 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 ### Run times
 
-The sign-off run of commit a999000 took 37.4 minutes of wall time (11:41:56 to 12:19:20) and 210.7 CPU minutes in all (208.5 user, 2.2 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. The run of commit 82bc3f8, with the same circuits and benches, took 35.2 minutes of wall time (10:50:32 to 11:25:46) and 200.6 CPU minutes in all (198.5 user, 2.1 system). Both goals are missed in both runs: 30 minutes of wall time on 8 cores, and 200 CPU minutes for the whole run. The runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
+The sign-off run of commit 8520aef took 28.4 minutes of wall time (23:56:49 to 00:25:12) and 170.6 CPU minutes in all (169.0 user, 1.6 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are met, 30 minutes of wall time on 8 cores and 200 CPU minutes for the whole run, the wall time by 1.6 minutes. The runs of commits a999000 and 82bc3f8, whose int1_step carried no quantizer, took 37.4 and 35.2 minutes of wall time and 210.7 and 200.6 CPU minutes; the runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
 
-The split below, for the run of commit 82bc3f8, is an estimate from each run folder's file times, where a second that n runs shared counts 8/n of a second when n exceeds 8. It adds up to 209 minutes against the 200.6 measured, because the machine also ran the builds, the extractions and the leaves' DRC. KLayout's own logs give 3 to 18 s for each of the three DRC decks of a leaf; signoff's 773 and 685 s for the DRC of lofas_boot and lofas_dac include the time that the check waited for its configuration's one job slot. The plan's figures are those of the design review's CPU budget.
+The table gives each bench's wall time in the run of commit 8520aef, from the span of each run folder's file times, summed over the bench's runs in every configuration, and when its first run started after lofas's spec check began. The faults' reruns are not in it, and no CPU split was made for this run. int1_step with the quantizer on y costs about twice its earlier run (about 350 CPU seconds at slow against 170, measured alone), while the modulator's longest run took 8.1 minutes against 13.2 and the coefficients' 8.1 against 10.3 in the run of commit 82bc3f8; why those two became faster was not examined.
 
-| Bench | Runs | Longest run, wall (min) | All runs, wall (min) | CPU estimate (min) | Plan (min) |
-|---|---|---|---|---|---|
-| modulator, with the model's dc runs | 6 | 13.2 | 73.6 | 47.7 | 55 |
-| sampler, in lofas and lofas_boot | 9 | 13.7 | 60.8 | 44.2 | 20 |
-| int1_step, in lofas and lofas_dac | 6 | 11.4 | 45.6 | 30.5 | 18 |
-| coefficients | 3 | 10.3 | 29.6 | 29.6 | 18 |
-| model_spectrum | 7 | 3.6 | 22.8 | 22.5 | 30 |
-| quantizer | 36 | 0.6 | 16.1 | 14.1 | 28 |
-| fault reruns | 8 | 3.1 | 6.3 | 6.3 | 14, with DRC, LVS, extraction and builds |
-| y_settle | 3 | 2.0 | 5.9 | 5.9 | |
-| ota1_loop and ota2_loop, every configuration | 12 | 2.0 | 10.5 | 5.4 | 6 |
-| dwa_flow and dwa_logic | 2 | 1.9 | 2.1 | 2.1 | 10 |
-| bias_start | 6 | 0.3 | 1.4 | 0.9 | 1 |
+| Bench | Runs | Longest run, wall (min) | All runs, wall (min) | First start (min) |
+|---|---|---|---|---|
+| int1_step, in lofas and lofas_dac | 6 | 14.6 | 58.7 | 0.0 |
+| modulator, with the model's dc runs | 6 | 8.1 | 44.8 | 0.0 |
+| sampler, in lofas and lofas_boot | 9 | 7.5 | 40.1 | 0.0 |
+| model_spectrum | 7 | 4.7 | 24.1 | 12.9 |
+| coefficients | 3 | 8.1 | 22.9 | 16.5 |
+| quantizer | 36 | 0.6 | 13.8 | 10.5 |
+| ota1_loop and ota2_loop, every configuration | 12 | 1.9 | 10.5 | 0.0 |
+| y_settle | 3 | 1.3 | 4.0 | 16.2 |
+| dwa_flow and dwa_logic | 2 | 2.2 | 2.4 | 14.2 |
+| bias_start | 6 | 0.2 | 0.7 | 7.3 |
 
-The decks that set the time were changed and judged on their own figures (doc/notes.rst): the sampler takes a 2 ns step limit, y_settle 1 ns, the quantizer and the model's trip deck reltol 1e-3, the coefficients reltol 3e-4, and the modulator xtrtol 20 with a 2 ns step limit. The model is verilated once (`make model`), each leaf's configuration runs with one core (`-j 1`) beside lofas, and the extraction of lofas_ota1 is written in a fixed order, so two runs of one commit simulate the same netlist. What is left over the goals: the first 12 minutes ran about 16 processes on 8 cores (lofas's eight runs and two at a time in each leaf's configuration), and signoff starts the rows of lofas.limits.toml before the project's own, so the three coefficient runs started 18 minutes into lofas's spec check and ran alone for their last 5 minutes, with the fault reruns 3 minutes after them. Measured side by side on this machine, one run costs about 475 CPU seconds for the modulator at typical, 485 for the coefficients at slow, 217 for the sampler at slow, 270 for int1_step at slow, 190 for model_spectrum at typical and 35 for a quantizer run. The per-bench decks' own cost, not the order, is what the next attempt has to cut, and both goals stay in signoff/pending.
+The decks that set the time were changed and judged on their own figures (doc/notes.rst): the sampler takes a 2 ns step limit, y_settle 1 ns, the quantizer and the model's trip deck reltol 1e-3, the coefficients reltol 3e-4, and the modulator xtrtol 20 with a 2 ns step limit. The model is verilated once (`make model`), each leaf's configuration runs with one core (`-j 1`) beside lofas, and the extraction of lofas_ota1 is written in a fixed order, so two runs of one commit simulate the same netlist. signoff starts the rows of lofas.limits.toml before the project's own, so the coefficient runs start last.
 
 ## Use
 
