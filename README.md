@@ -126,7 +126,7 @@ The 30 mismatch samples at slow of quantizer_decisions (the same sign-off run) f
 
 ### Run times
 
-The sign-off run of commit 8520aef took 28.4 minutes of wall time (23:56:49 to 00:25:12) and 170.6 CPU minutes in all (169.0 user, 1.6 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are met, 30 minutes of wall time on 8 cores and 200 CPU minutes for the whole run, the wall time by 1.6 minutes. The runs of commits a999000 and 82bc3f8, whose int1_step carried no quantizer, took 37.4 and 35.2 minutes of wall time and 210.7 and 200.6 CPU minutes; the runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
+The sign-off run of commit 8520aef took 28.4 minutes of wall time (23:56:49 to 00:25:12) and 170.6 CPU minutes in all (169.0 user, 1.6 system), as `make signoff` prints them from the shell's count for its finished child processes, with nothing else on the machine. Both goals are met, 30 minutes of wall time on 8 cores and 200 CPU minutes for the whole run, the wall time by 1.6 minutes. A second run on commit 1e12c24, which changed only documentation and signoff/pending, gave every figure of the first to the last digit printed in 29.7 minutes of wall time (00:54:51 to 01:24:33) and 184.3 CPU minutes (182.6 user, 1.7 system), so the wall time's margin is thin. The runs of commits a999000 and 82bc3f8, whose int1_step carried no quantizer, took 37.4 and 35.2 minutes of wall time and 210.7 and 200.6 CPU minutes; the runs before were 272 CPU minutes for commit 1249a27 without the model, logic and flow benches, and 278.2, 240.0 and 272.9 CPU minutes with 56.5, 46.1 and 48.3 minutes of wall time for commits dde28e5, 1129e42 and 2d005aa, each with other runs on the machine for part of its time.
 
 The table gives each bench's wall time in the run of commit 8520aef, from the span of each run folder's file times, summed over the bench's runs in every configuration, and when its first run started after lofas's spec check began. The faults' reruns are not in it, and no CPU split was made for this run. int1_step with the quantizer on y costs about twice its earlier run (about 350 CPU seconds at slow against 170, measured alone), while the modulator's longest run took 8.1 minutes against 13.2 and the coefficients' 8.1 against 10.3 in the run of commit 82bc3f8; why those two became faster was not examined.
 
