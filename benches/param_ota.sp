@@ -101,8 +101,9 @@ vb2n g2n_2 s2n_2 dc 0 ac 0 180
 ib2p 0 g2p_2 dc 0 ac 0
 ib2n 0 g2n_2 dc 0 ac 0 180
 
-* the quantizers' latches start from one side, and in the p2 state each
-* preamp gate, which p1 would reset to vb, has a dc path there
+* in the p2 state each preamp gate, which p1 would reset to vb, has a dc
+* path there, without which no operating point was found; the p1 state's
+* latches start from one side, which shortens the search
 .nodeset v(xph1.xquant.xc1.lp)=0 v(xph1.xquant.xc1.ln)={vdd} v(xph1.xquant.xc1.sb)={vdd} v(xph1.xquant.xc1.rb)={vdd} v(xph1.xquant.xc1.q)=0 v(xph1.xquant.xc1.qb)={vdd}
 .nodeset v(xph1.xquant.xc2.lp)=0 v(xph1.xquant.xc2.ln)={vdd} v(xph1.xquant.xc2.sb)={vdd} v(xph1.xquant.xc2.rb)={vdd} v(xph1.xquant.xc2.q)=0 v(xph1.xquant.xc2.qb)={vdd}
 .nodeset v(xph1.xquant.xc3.lp)=0 v(xph1.xquant.xc3.ln)={vdd} v(xph1.xquant.xc3.sb)={vdd} v(xph1.xquant.xc3.rb)={vdd} v(xph1.xquant.xc3.q)=0 v(xph1.xquant.xc3.qb)={vdd}
@@ -110,13 +111,6 @@ ib2n 0 g2n_2 dc 0 ac 0 180
 .nodeset v(xph1.xquant.xc5.lp)=0 v(xph1.xquant.xc5.ln)={vdd} v(xph1.xquant.xc5.sb)={vdd} v(xph1.xquant.xc5.rb)={vdd} v(xph1.xquant.xc5.q)=0 v(xph1.xquant.xc5.qb)={vdd}
 .nodeset v(xph1.xquant.xc6.lp)=0 v(xph1.xquant.xc6.ln)={vdd} v(xph1.xquant.xc6.sb)={vdd} v(xph1.xquant.xc6.rb)={vdd} v(xph1.xquant.xc6.q)=0 v(xph1.xquant.xc6.qb)={vdd}
 .nodeset v(xph1.xquant.xc7.lp)=0 v(xph1.xquant.xc7.ln)={vdd} v(xph1.xquant.xc7.sb)={vdd} v(xph1.xquant.xc7.rb)={vdd} v(xph1.xquant.xc7.q)=0 v(xph1.xquant.xc7.qb)={vdd}
-.nodeset v(xph2.xquant.xc1.lp)=0 v(xph2.xquant.xc1.ln)={vdd} v(xph2.xquant.xc1.sb)={vdd} v(xph2.xquant.xc1.rb)={vdd} v(xph2.xquant.xc1.q)=0 v(xph2.xquant.xc1.qb)={vdd}
-.nodeset v(xph2.xquant.xc2.lp)=0 v(xph2.xquant.xc2.ln)={vdd} v(xph2.xquant.xc2.sb)={vdd} v(xph2.xquant.xc2.rb)={vdd} v(xph2.xquant.xc2.q)=0 v(xph2.xquant.xc2.qb)={vdd}
-.nodeset v(xph2.xquant.xc3.lp)=0 v(xph2.xquant.xc3.ln)={vdd} v(xph2.xquant.xc3.sb)={vdd} v(xph2.xquant.xc3.rb)={vdd} v(xph2.xquant.xc3.q)=0 v(xph2.xquant.xc3.qb)={vdd}
-.nodeset v(xph2.xquant.xc4.lp)=0 v(xph2.xquant.xc4.ln)={vdd} v(xph2.xquant.xc4.sb)={vdd} v(xph2.xquant.xc4.rb)={vdd} v(xph2.xquant.xc4.q)=0 v(xph2.xquant.xc4.qb)={vdd}
-.nodeset v(xph2.xquant.xc5.lp)=0 v(xph2.xquant.xc5.ln)={vdd} v(xph2.xquant.xc5.sb)={vdd} v(xph2.xquant.xc5.rb)={vdd} v(xph2.xquant.xc5.q)=0 v(xph2.xquant.xc5.qb)={vdd}
-.nodeset v(xph2.xquant.xc6.lp)=0 v(xph2.xquant.xc6.ln)={vdd} v(xph2.xquant.xc6.sb)={vdd} v(xph2.xquant.xc6.rb)={vdd} v(xph2.xquant.xc6.q)=0 v(xph2.xquant.xc6.qb)={vdd}
-.nodeset v(xph2.xquant.xc7.lp)=0 v(xph2.xquant.xc7.ln)={vdd} v(xph2.xquant.xc7.sb)={vdd} v(xph2.xquant.xc7.rb)={vdd} v(xph2.xquant.xc7.q)=0 v(xph2.xquant.xc7.qb)={vdd}
 rg1p xph2.xquant.xc1.xfront.gp vrefp 1g
 rg1n xph2.xquant.xc1.xfront.gn vrefp 1g
 rg2p xph2.xquant.xc2.xfront.gp vrefp 1g

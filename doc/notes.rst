@@ -346,7 +346,7 @@ c2 and k at the new sizes
 
 ota2_loop with the quantizer as built
   Cause: the loop margins are to be taken with the quantizer as built on y, and the lumped stand-in was kept only because lofas_quant gave the deck no operating point. For one candidate at slow the lumped deck read 73.8 and 82.7 degrees (differential, common mode) and lofas_quant 74.4 and 82.2.
-  Fix: ota2_loop and the model's OTA deck carry lofas_quant, with .nodeset on every latch node and 1 Gohm from each preamp gate of the p2 state to vb, which p1 would otherwise reset. The plain Newton run must not be skipped: gmin stepping from its end converges at every corner in under a minute, from the start it failed at typical and fast and fell to source stepping.
+  Fix: ota2_loop and the model's OTA deck carry lofas_quant, with 1 Gohm from each preamp gate of the p2 state to vb, which p1 would otherwise reset, and .nodeset on the latch nodes of the p1 state. The gate paths give the operating point (without them the slow run put y near the supply and had not ended after ten minutes); the nodesets only shorten the search, and the same set on the p2 state changed neither a figure nor the time. The plain Newton run must not be skipped: gmin stepping from its end converges at every corner in under a minute and a half, from the start it failed at typical and fast and fell to source stepping.
 
 Coefficients bench started from railed outputs
   Cause: at slow the bench's operating point fails and ngspice's transient operating point replaces it. For one candidate (the second integrator at half size, 10/10 um tap gates, mirror ratio 3) it left both amplifiers' outputs near the supply (y's common mode at 1.05 V), the warm-up did not recover them, the planned holds drifted by 0.035 FS a cycle and the fit read c2 and r 15 to 17% off. The design as kept starts normally (warm_y -0.004 FS at slow in the sign-off run of commit 8520aef), but the start depends on the netlist.

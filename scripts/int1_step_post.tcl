@@ -16,11 +16,9 @@ if {[catch {
     exit 1
 }
 
-set rise [dict get $worst rise]
-set fall [dict get $worst fall]
-set settle [expr {max([dict get $rise settle], [dict get $fall settle])}]
+set settle [expr {max([dict get $worst rise settle], [dict get $worst fall settle])}]
 puts [format "settle_ns = %.3f" [expr {$settle * 1e9}]]
-puts [format "settle_rise_ns = %.3f" [expr {[dict get $rise settle] * 1e9}]]
-puts [format "settle_fall_ns = %.3f" [expr {[dict get $fall settle] * 1e9}]]
-puts [format "step_rise_mv = %.2f" [expr {[dict get $rise step] * 1e3}]]
-puts [format "step_fall_mv = %.2f" [expr {[dict get $fall step] * 1e3}]]
+dict for {way result} $worst {
+    puts [format "settle_${way}_ns = %.3f" [expr {[dict get $result settle] * 1e9}]]
+    puts [format "step_${way}_mv = %.2f" [expr {[dict get $result step] * 1e3}]]
+}
